@@ -1,0 +1,121 @@
+* bias_mirror: copies I_ref (bias_ref) into stacked replicas of the RF devices and
+* returns their gate voltages (design review R5: replicas at their devices' drain
+* voltages, so the copy ratio holds at L = 0.15 um).
+*
+* Ports: vdd vss; vbp, vbn from bias_ref (gates only); outputs vg1 (driver M1),
+* vcas (driver cascode M2), vg3 (power stage M3); iref_mon sinks a 1:1 copy of
+* I_ref (tie it to vdd). The core bypasses vg1, vcas and vg3 (about 2 pF each).
+*
+* Sized for the RF devices of driver.spice and power_stage.spice: M1 74 x 2/0.15 at 81 uA a
+* finger; M3 80 x 2/0.15 at about 275 uA a finger, its drain through R_D3 (16.2 ohm)
+* and LD3's series R (17.6 ohm), 33.8 ohm in all.
+* Design ratios (unit = one 2/0.15 um finger of the RF device):
+*   R1: 1.25 PMOS units (80 uA at tt) into unit M1 under unit M2 -> I1 = 74 x 1.25 x I_ref
+*   R3: unit M3 fed from vdd through R_F = 80 x 33.8 ohm (the power stage's load
+*       per finger), current set by an amplifier to 9 x I_K = 4.5 x I_ref
+*                                                               -> I3 = 80 x 4.5 x I_ref
+* At tt, I_ref = 64 uA: I1 = 5.9 mA, I3 = 23.3 mA.
+*
+* PMOS copies are gated by vbp (unit 480/1.5 um = 64 uA, as MPA/MPB). The R1 copy
+* is cascoded by a wide-swing cascode at vbpc: the copy's Vsd is 0.17-0.34 V, MPB's
+* diode about 1.1 V; the residual channel-length error is -2% and steady.
+
+.subckt bias_mirror vdd vss vbp vbn vg1 vg3 vcas iref_mon
+
+* ---- wide-swing cascode bias vbpc --------------------------------------------
+* A half unit diode MPX copies Vsg of the units at their current density; the
+* divider RY/RX then sets vbpc = vbp - I_X RY, so the cascoded copies sit at
+* Vsd = I_X RY, about 0.36 vbp (0.17 V at ss_cold, 0.34 V at ff_hot): above
+* their knee, while leaving the cascode room under vg1.
+xmpx  px px vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1.5 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+* RY about 4.9 kohm, RX about 9.5 kohm (I_X about 48 uA at tt).
+xry   px vbpc vss sky130_fd_pr__res_high_po w=1.41 l=20
+xrx   vbpc vss vss sky130_fd_pr__res_high_po w=1.41 l=40
+
+* ---- R1: driver replica and vcas ----------------------------------------------
+* MP1: 1 unit (64 uA at tt), cascoded by MC1 (same W/L, L = 0.5 um), into vg1.
+xmp1  p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=1.5 nf=32 ad=69.6 as=73.95 pd=489.28 ps=519.86
+xmc1  vg1 vbpc p1 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* MPV: the last quarter unit (16 uA), uncascoded, enters vcas and reaches vg1
+* through RC: vcas = vg1 + I_Q RC. Its small Vsd (0.23 V at ss_hot) is why it is
+* not cascoded; its channel-length error is a fifth of R1's current, so 0.5%.
+xmpv  vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+* RC about 25 kohm: I_Q RC = 0.41 V at tt. M1's Vds less its Vdsat: 0.23 V at tt,
+* 0.15 V at ss_cold (the least); M2's: 0.17 V at ff_hot (the least), where
+* I1 x (R_D + L2's R) brings its drain down. RC trades one margin for the other.
+xrc   vcas vg1 vss sky130_fd_pr__res_high_po w=0.69 l=54
+* The stacked replica: unit M2 (gate vcas) on unit M1 (gate vg1 = top of the
+* stack, like a diode). M1u carries all 80 uA with the Vds of M1.
+xm2u  vg1 vcas m1d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1u  m1d vg1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- R3: power-stage replica at M3's drain voltage ----------------------------
+* RF = one unit resistor, 2.70 kohm = 80 x 33.8 ohm: the unit's drain d3r drops
+* from vdd as M3's drain drops through R_D3 and LD3, at every corner and supply,
+* because the unit carries 1/80 of I3 (LD3's 17.6 ohm does not follow the poly
+* corner: d3r sits within 0.05 V of M3's drain).
+xrf1  vdd d3r vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xm3u  d3r vg3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Reference drop: I_K = I_ref / 2 through nine unit resistors in series (24.3 kohm,
+* nine times RF), so vref3 = vdd - 9 I_K RF. Same units, so the ratio is exact.
+xrk1  vdd rk1 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xrk2  rk1 rk2 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xrk3  rk2 rk3 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xrk4  rk3 rk4 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xrk5  rk4 rk5 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xrk6  rk5 rk6 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xrk7  rk6 rk7 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xrk8  rk7 rk8 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+xrk9  rk8 vref3 vss sky130_fd_pr__res_high_po w=2.85 l=22.45
+* MNK: half of MNA (one 5/3 finger), 32 uA; vref3 (0.76-1.32 V) is near vbn, so
+* it needs no cascode here.
+xmnk  vref3 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Amplifier: NMOS pair compares d3r with vref3 and drives vg3 until the unit
+* carries 9 I_K = 4.5 I_ref. Wide pair (40/1, near weak inversion): its common
+* mode falls to 0.76 V at ss_hot; sigma offset 0.75 mV (0.1% of I3).
+xmaa  ad d3r tl vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmab  vg3 vref3 tl vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Tail: 32 uA in weak inversion (Vdsat about 0.1 V; the tail node falls to 0.15 V
+* at ss_hot), mirrored 2:1 from MNL, which a quarter PMOS unit feeds; load: a
+* quarter PMOS unit, 16 uA = half the tail, so the pair balances at zero input.
+xmpq  vbl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+xmnl  vbl vbl vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmnt  tl vbl vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmpl  vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1.5 nf=8 ad=17.4 as=21.75 pd=122.32 ps=152.9
+* RA about 28 kohm: puts MAA's drain near vg3 so the pair's Vds (DIBL) match.
+xra   vdd ad vss sky130_fd_pr__res_high_po w=0.69 l=60
+* Compensation: vg3 is the loop's dominant pole (about 1 Mohm into CC and the
+* core's 2 pF); the unit's drain node (1.2 kohm) sits near 2 GHz. 1 pF keeps the
+* loop stable without the core's bypass as well.
+xcc   vg3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---- I_ref monitor ----------------------------------------------------------
+* MNM = MNA (1:1). MNMC, gate at vdd, holds MNM's drain within 0.3 V of vbn
+* whatever the pin voltage, so the monitor reads I_ref within 1%.
+xmnm  mc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmnmc iref_mon vdd mc vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ---- estimated wire loads (0.1 fF/um), removed once the block is drawn --------
+xwvg1  vg1      vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wire load
+xwvcas vcas     vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wire load
+xwvg3  vg3      vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wire load
+xwmon  iref_mon vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ wire load
+xwvbpc vbpc     vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ wire load
+xwpx   px       vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwp1   p1       vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwm1d  m1d      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwd3r  d3r      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwrk1  rk1      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwrk2  rk2      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwrk3  rk3      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwrk4  rk4      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwrk5  rk5      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwrk6  rk6      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwrk7  rk7      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwrk8  rk8      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwvref vref3    vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwvbl  vbl      vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwad   ad       vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwtl   tl       vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+xwmc   mc       vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ wire load
+.ends bias_mirror

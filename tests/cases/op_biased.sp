@@ -1,0 +1,25 @@
+* Biased operating point: every current inside its design window.
+* Test case for rfmeas, written by the snare-band project (not taken from elsewhere).
+* Expected: iref_ua = 100, i1_ma = 6.5, i3_ma = 23.5; rfmeas sp accepts it.
+* Writes sp_op.dat as the sp bench does: the operating point's reference, driver
+* and power-stage currents, in uA, mA and mA, by wrdata (a dummy scale column first).
+* Three current sources stand for the chain's branches; 0 V sources measure them.
+
+iref 0 a dc 100u
+vmref a 0 dc 0
+i1 0 b dc 6.5m
+vm1 b 0 dc 0
+i3 0 c dc 23.5m
+vm3 c 0 dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let iref_ua = i(vmref) * 1e6
+let i1_ma = i(vm1) * 1e3
+let i3_ma = i(vm3) * 1e3
+wrdata sp_op.dat iref_ua i1_ma i3_ma
+.endc
+.end

@@ -1,0 +1,330 @@
+"""The comp command bench (benches/comp.py; design review R3, R4, R7).
+
+Fast unit tests of its pure parts (the drive search, the node names of an extracted
+core, the reductions of a transient to figures), then end-to-end runs on the stand-in
+under tests/cases/comp_standin (a small class-A amplifier of kit devices, not the IP):
+linear, driven into compression, with a dead bias, with a broken netlist, with a
+missing header, and with extracted node names on a schematic core.
+"""
+
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = Path(__file__).resolve().parent / "cases" / "comp_standin"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import comp  # noqa: E402
+from rfmeas import MeasError  # noqa: E402
+
+F0 = comp.F0
+
+
+# --- Node names ------------------------------------------------------------------------
+def test_schematic_names_are_unchanged():
+    for terminals in comp.DEVICES.values():
+        for node in terminals:
+            assert comp.node_name(node) == node
+
+
+@pytest.mark.parametrize("node, flat", [
+    ("xdut.xcore.xdrv.s2", "xdut.xcore.xdrv_s2"),
+    ("xdut.xcore.xdrv.g1i", "xdut.xcore.xdrv_g1i"),
+    ("xdut.xcore.vcas", "xdut.xcore.vcas"),          # the core's own net keeps its name
+    ("xdut.xcore.g3", "xdut.xcore.g3"),
+    ("xdut.d2", "xdut.d2"),                          # above the core: unchanged
+    ("xdut.dout", "xdut.dout"),
+    ("0", "0"),
+    ("xdut.xcore.xmir.xa.n", "xdut.xcore.xmir_xa_n"),  # deeper levels join with _
+    ("xdut.xcore2.xdrv.s2", "xdut.xcore2.xdrv.s2"),  # another instance, not the core
+])
+def test_extracted_names_flatten_below_the_core(node, flat):
+    assert comp.node_name(node, comp.DRAWN_AT) == flat
+
+
+def test_stress_nodes_are_the_six_distinct_non_ground_terminals():
+    assert comp.stress_nodes() == ["xdut.xcore.xdrv.s2", "xdut.xcore.xdrv.g1i", "xdut.d2",
+                                   "xdut.xcore.vcas", "xdut.dout", "xdut.xcore.g3"]
+    flat = comp.stress_nodes(comp.DRAWN_AT)
+    assert flat[:2] == ["xdut.xcore.xdrv_s2", "xdut.xcore.xdrv_g1i"] and flat[2:] == comp.stress_nodes()[2:]
+
+
+# --- Powers ------------------------------------------------------------------------------
+def test_power_conversions():
+    assert comp.pout_dbm(math.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-12)
+    assert comp.pavail_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-12)
+    for p in (-30.0, -7.3, 2.0):
+        assert comp.pavail_dbm(comp.emf_for(p)) == pytest.approx(p, abs=1e-9)
+    with pytest.raises(MeasError):
+        comp.dbm(0.0)
+
+
+# --- The drive search ----------------------------------------------------------------
+def rapp(gain_db, psat_dbm, p=2.0):
+    """Pout(Pavail) in dBm of a Rapp AM-AM curve: linear gain, smooth saturation."""
+    def measure(pin_dbm):
+        lin = 10 ** ((pin_dbm + gain_db) / 10)
+        sat = 10 ** (psat_dbm / 10)
+        return 10 * math.log10(lin / (1 + (lin / sat) ** p) ** (1 / p))
+    return measure
+
+
+def test_first_drive_is_target_less_s21_and_a_linear_chain_needs_one():
+    seen = []
+
+    def linear(pin):
+        seen.append(pin)
+        return pin + 14.0
+    history, met = comp.search(linear, 14.0)
+    assert met and len(history) == 1 and seen == [pytest.approx(2.0 - 14.0)]
+
+
+def test_one_point_steps_with_slope_one():
+    assert comp.next_pavail([(-12.0, 1.0)]) == pytest.approx(-11.0)
+
+
+def test_secant_is_exact_on_a_straight_line():
+    line = [(x, 0.8 * x + 11.0) for x in (-12.0, -11.0)]
+    x = comp.next_pavail(line)
+    assert 0.8 * x + 11.0 == pytest.approx(2.0)
+
+
+def test_steps_are_held_to_the_slope_range_and_the_largest_step():
+    flat = [(-12.0, 1.0), (-11.0, 1.0)]                    # saturated: slope 0
+    assert comp.next_pavail(flat) == pytest.approx(-11.0 + comp.MAX_STEP_DB)
+    falling = [(-12.0, 1.5), (-11.0, 1.0)]                 # negative slope: held at the least
+    assert comp.next_pavail(falling) == pytest.approx(-11.0 + min(1.0 / comp.SLOPE_RANGE[0],
+                                                                  comp.MAX_STEP_DB))
+    near_top = [(comp.MAX_PAVAIL_DBM - 1, -5.0)]
+    assert comp.next_pavail(near_top) == comp.MAX_PAVAIL_DBM
+
+
+@pytest.mark.parametrize("gain, psat", [(14.0, 12.0), (14.0, 5.0), (8.0, 4.0), (20.0, 3.5)])
+def test_search_meets_the_tolerance_within_four_transients(gain, psat):
+    measure = rapp(gain, psat)
+    history, met = comp.search(measure, gain)
+    assert met and len(history) <= comp.MAX_TRANSIENTS
+    assert abs(history[-1][1] - comp.TARGET_DBM) <= comp.TOL_DB
+    assert comp.final_point(history, met) == len(history) - 1
+
+
+def test_chain_that_cannot_give_2_dbm_is_an_error_naming_the_pout():
+    measure = rapp(14.0, 1.0, p=8)   # saturates hard at 1 dBm
+    history, met = comp.search(measure, 14.0)
+    assert not met and len(history) == comp.MAX_TRANSIENTS
+    with pytest.raises(MeasError) as err:
+        comp.final_point(history, met)
+    assert f"{history[-1][1]:.3f} dBm out" in str(err.value)
+
+
+def test_last_transient_within_0p2_db_still_reports():
+    outs = iter([1.5, 1.8, 2.12, 1.9])   # never within 0.05 dB; the last is 0.1 dB off
+
+    history, met = comp.search(lambda pin: next(outs), 12.0)
+    assert not met and len(history) == 4
+    assert comp.final_point(history, met) == 3
+    with pytest.raises(MeasError):
+        comp.final_point(history[:3] + [(history[3][0], 1.75)], False)
+
+
+def test_a_chain_without_gain_is_not_driven():
+    with pytest.raises(MeasError, match="would need"):
+        comp.search(lambda pin: pin, 2.0 - comp.MAX_PAVAIL_DBM - 1.0)
+
+
+# --- Reductions of a made-up transient --------------------------------------------------
+def made_up(t0=comp.TSAVE, t1=comp.TSTOP, step=2.5e-12, seed=7):
+    """An uneven time axis like ngspice's over the saved span."""
+    steps = np.random.default_rng(seed).uniform(0.6 * step, step, int((t1 - t0) / (0.6 * step)))
+    t = t0 + np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < t1]
+    return np.append(t, t1)
+
+
+def test_stress_takes_the_largest_pair_inside_the_window():
+    t = made_up()
+    w = 2 * np.pi * F0 * t
+    volts = {
+        "xdut.xcore.xdrv.s2": 0.6 + 0 * w,
+        "xdut.xcore.xdrv.g1i": 0.8 + 0.05 * np.sin(w),
+        "xdut.d2": 0.9 - 0.6 * np.sin(w),              # down to 0.3 V under vcas 1.3 V
+        "xdut.xcore.vcas": 1.3 + 0 * w,
+        "xdut.dout": 0.8 + 0.1 * np.sin(w),
+        "xdut.xcore.g3": 0.5 + 0 * w,
+    }
+    peak, where = comp.stress(t, volts)
+    assert where == "M2 vgd" and peak == pytest.approx(1.0, abs=2e-3)
+    # M3's drain swings to 1.85 V; a 3 V spike before the window must not count
+    volts["xdut.dout"] = np.where(t < 15e-9, 3.0, 1.4 - 0.45 * np.sin(w))
+    peak, where = comp.stress(t, volts)
+    assert where == "M3 vds" and peak == pytest.approx(1.85, abs=2e-3)
+
+
+def test_reduce_transient_figures():
+    t = made_up()
+    w = 2 * np.pi * F0 * t
+    vdd, amp, vpk = 1.8, 0.3, 0.4
+    nodes = {node: f"n{k + 1}" for k, node in enumerate(comp.stress_nodes())}
+    data = {"time": t,
+            "vout": vpk * np.cos(w + 0.3) + 0.02 * np.cos(2 * w),
+            "vsrc": amp * np.sin(w),
+            "vsup": vdd + 0 * t,
+            "isup": -(0.035 + 0.004 * np.sin(w)),       # negative, as ngspice gives it
+            "iref": 100e-6 + 0 * t,
+            "i3": -(0.024 + 0.003 * np.cos(w))}
+    for k, node in enumerate(nodes.values()):
+        data[node] = 0.5 + 0.1 * k + 0.2 * np.sin(w)
+    figures, _ = comp.reduce_transient(data, nodes)
+    # The DFT interpolates linearly between about 100 points a period, which reads a
+    # sine about 0.003 dB low; the source and the output share the error, so G does not.
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(vpk ** 2 / 100 / 1e-3), abs=5e-3)
+    assert figures["pin_dbm"] == pytest.approx(10 * math.log10(amp ** 2 / 400 / 1e-3), abs=5e-3)
+    assert figures["pdc_mw"] == pytest.approx(1.8 * 35.0, rel=1e-4)
+    assert figures["i3_ma"] == pytest.approx(24.0, rel=1e-4)
+    assert figures["iref_ua"] == pytest.approx(100.0, rel=1e-9)
+    assert figures["vdd_v"] == pytest.approx(vdd)
+
+
+def test_a_supply_that_delivers_nothing_is_an_error():
+    t = made_up()
+    nodes = {node: f"n{k + 1}" for k, node in enumerate(comp.stress_nodes())}
+    data = {"time": t, "vout": np.cos(2 * np.pi * F0 * t), "vsrc": np.cos(2 * np.pi * F0 * t),
+            "vsup": 1.8 + 0 * t, "isup": 0 * t, "iref": 0 * t, "i3": 0 * t,
+            **{col: 0 * t for col in nodes.values()}}
+    with pytest.raises(MeasError, match="no DC power"):
+        comp.reduce_transient(data, nodes)
+
+
+def test_non_finite_figures_are_refused():
+    with pytest.raises(MeasError, match="pdc_mw"):
+        comp.check_finite({"pout_dbm": 2.0, "pdc_mw": float("nan")})
+
+
+def test_ngspice_error_lines():
+    log = ("\nError: Mismatch of .subckt ... .ends statements!\n    in file comp_ac.sp\n"
+           "Warning: vector xdut.n is not available\n"
+           "Error: unknown subckt: xdut.xcore.xpa.xm3 ...\n")
+    assert comp.ngspice_errors(log) == ["Error: Mismatch of .subckt ... .ends statements!",
+                                        "Error: unknown subckt: xdut.xcore.xpa.xm3 ..."]
+    assert comp.ngspice_errors("Note: No compatibility mode selected!\ni(vmon) = 1e-4\n") == []
+
+
+# --- End to end on the stand-in ----------------------------------------------------------
+def header(folder):
+    """A stand-in header made like signoff's: the kit's models at tt, 27 C, vdd = 1.8 V."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(folder) / "header.spice"
+    path.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                    ".option seed=1\n.temp 27\n.param vdd=1.8\n")
+    return path
+
+
+def variant(folder, edits):
+    """A copy of the stand-in's cells with each (old, new) text replaced once."""
+    text = (STANDIN / "cells.spice").read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = Path(folder) / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def run_bench(folder, netlist, head, *args):
+    """Run benches/comp.py from the project root as signoff does; (status, stdout, run folder)."""
+    run = Path(folder) / "run"
+    run.mkdir()
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(head), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27")
+    done = subprocess.run([sys.executable, "benches/comp.py", "--ip-dir", str(STANDIN / "ip"), *args],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=300,
+                          stdin=subprocess.DEVNULL)
+    return done.returncode, done.stdout, run
+
+
+def figures_of(stdout):
+    """{name: value} of the `name = number` lines (as signoff reads them: a name, then =)."""
+    out = {}
+    for line in stdout.splitlines():
+        match = re.fullmatch(r"([A-Za-z_]\w*) = (\S+)", line)
+        if match:
+            out[match[1]] = float(match[2])
+    return out
+
+
+CASES = {
+    # name: (edits of cells.spice, or a file of the stand-in, extra arguments)
+    "compressed": ([("xmp3 vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 "
+                     "pd=161.16 ps=202.9",
+                     "xmp3 vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=3 ad=8.7 as=8.7 "
+                     "pd=61.16 ps=61.16")], ()),
+    "linear": ([], ()),
+    "dead": ([("iref vdd vbn dc 100u", "iref vdd vbn dc 0")], ()),
+    "broken": ([("xm3 dout g3 vss vss sky130_fd_pr__nfet_01v8", "xm3 dout g3 vss vss nokit_nfet")], ()),
+    "wrong_names": ("extracted_core.spice", ()),   # an extracted core probed by schematic names
+    "no_header": ([], ()),
+}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every case, two ngspice processes at a time at most (about 30 s in all)."""
+    def one(name):
+        folder = tmp_path_factory.mktemp(name)
+        edits, args = CASES[name]
+        netlist = STANDIN / edits if isinstance(edits, str) else variant(folder, edits)
+        head = folder / "missing.spice" if name == "no_header" else header(folder)
+        return run_bench(folder, netlist, head, *args)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(one, name) for name in CASES}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def test_linear_standin_lands_on_2_dbm_with_no_gain_change(runs):
+    status, stdout, run = runs["linear"]
+    assert status == 0, stdout
+    fig = figures_of(stdout)
+    assert list(fig) == list(comp.FIGURES)
+    assert abs(fig["pout_dbm"] - 2.0) <= comp.TOL_DB
+    assert abs(fig["gain_delta_db"]) < 0.2
+    assert fig["pin_dbm"] == pytest.approx(fig["pout_dbm"] - fig["s21_4g_db"] - fig["gain_delta_db"],
+                                           abs=1e-4)
+    assert 8 < fig["i3_ma"] < 45 and 30 < fig["iref_ua"] < 260
+    assert 1.0 < fig["vstress_v"] < 2.5 and 20 < fig["pdc_mw"] < 90
+    with open(run / "comp_search.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert 1 <= len(rows) <= comp.MAX_TRANSIENTS
+    assert float(rows[-1]["pout_dbm"]) == pytest.approx(fig["pout_dbm"], abs=1e-5)
+    assert float(rows[0]["pavail_dbm"]) == pytest.approx(2.0 - fig["s21_4g_db"], abs=1e-5)
+
+
+def test_compressed_standin_shows_negative_gain_change(runs):
+    status, stdout, _ = runs["compressed"]
+    assert status == 0, stdout
+    fig = figures_of(stdout)
+    assert abs(fig["pout_dbm"] - 2.0) <= comp.TOL_DB
+    assert fig["gain_delta_db"] < -0.7
+
+
+@pytest.mark.parametrize("name, says", [
+    ("dead", "unbiased operating point"),
+    ("broken", "ngspice on comp_ac.sp"),
+    ("wrong_names", "xdut.xcore.xdrv.s2"),
+    ("no_header", "SIGNOFF_HEADER"),
+])
+def test_failures_exit_1_with_an_error_and_no_figure(runs, name, says):
+    status, stdout, _ = runs[name]
+    assert status == 1
+    assert stdout.startswith("error: ") and says in stdout
+    assert figures_of(stdout) == {}

@@ -1,0 +1,30 @@
+# rfmeas test cases
+
+Every file here was written by the snare-band project for the rfmeas test suite;
+none is taken from elsewhere (those would go in `tests/fixtures/`).
+
+The `.sp` decks are plain ngspice decks that the tests run with `ngspice -b` in a
+temporary folder; each one's header comment says what it is and what it must give.
+
+The `.dat` files are hand-written ngspice `wrdata` files for the cases that no deck
+can make. A `wrdata` file has no comment syntax, so they are described here. All
+share the sp bench's layout (`frequency v(p1) v(p1) v(p2) v(p2)`, the port voltages
+complex, each line ending in a newline as ngspice writes it).
+
+| file | what it is | expected |
+|---|---|---|
+| `good_small.dat` | three valid rows, the reference for the others | reads: 3 points, v(p1) and v(p2) complex |
+| `bad_cut_row.dat` | the last row lost its last two columns (a file cut at a line end) | MeasError: truncated |
+| `bad_cut_number.dat` | the last line cut in the middle of its last number, no final newline | MeasError: truncated |
+| `bad_garbled.dat` | a number with stray characters (`2.1#0@000e-03`) in the second row | MeasError: garbled |
+| `bad_nan.dat` | `nan` in place of a number | MeasError: not a number |
+| `bad_scale.dat` | the frequency goes back (rows 2 and 3 swapped) | MeasError: scale does not rise |
+| `bad_header_only.dat` | the header and no row | MeasError: header without numbers |
+| `bad_empty.dat` | an empty file (zero bytes) | MeasError: empty |
+
+## The comp bench's stand-in (`comp_standin/`)
+
+`tests/test_comp.py` runs `benches/comp.py` end to end on a small class-A amplifier of
+kit devices with the IP's port list (`cells.spice`, `extracted_core.spice` and
+`ip/{ind_q10,snare_core,snare_band}.spice`). It is a stand-in for testing the bench's
+search, refusals and node names, not the IP; each file's header says so.

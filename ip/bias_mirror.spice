@@ -4,7 +4,7 @@
 *
 * Ports: vdd vss; vbp, vbn from bias_ref (gates only); outputs vg1 (driver M1),
 * vcas (driver cascode M2), vg3 (power stage M3); iref_mon sinks a 1:1 copy of
-* I_ref (tie it to vdd). The core bypasses vg1, vcas and vg3 (about 2 pF each).
+* I_ref (tie it to vdd). The core bypasses vg1, vcas and vg3 (4 pF each).
 *
 * Sized for the RF devices of driver.spice and power_stage.spice: M1 74 x 2/0.15 at 81 uA a
 * finger; M3 80 x 2/0.15 at about 275 uA a finger, its drain through R_D3 (16.2 ohm)
@@ -85,7 +85,7 @@ xmpl  vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1.5 nf=8 ad=17.4 as=21.75 
 * RA about 28 kohm: puts MAA's drain near vg3 so the pair's Vds (DIBL) match.
 xra   vdd ad vss sky130_fd_pr__res_high_po w=0.69 l=60
 * Compensation: vg3 is the loop's dominant pole (about 1 Mohm into CC and the
-* core's 2 pF); the unit's drain node (1.2 kohm) sits near 2 GHz. 1 pF keeps the
+* core's 4 pF); the unit's drain node (1.2 kohm) sits near 2 GHz. 1 pF keeps the
 * loop stable without the core's bypass as well.
 xcc   vg3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

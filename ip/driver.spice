@@ -22,14 +22,14 @@ xcin rfin fb sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 xrf d3 fbr vss sky130_fd_pr__res_high_po w=5.73 l=1.98
 xcf fbr fb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * R_GS, 43 ohm (three 129 ohm units in parallel): damps the LG1-Cgs1 series resonance
-* (about 14 GHz) so that the loop through R_F keeps mu above 1 out of band
+* (about 16 GHz) so that the loop through R_F keeps mu above 1 out of band
 xrgs1 g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrgs2 g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=1
 xrgs3 g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=1
 * gate bias feed from the mirror's R1 replica, 5.2 kohm: far above the 50 ohm level
 xrb vg1 g1i vss sky130_fd_pr__res_high_po w=0.69 l=10
-* M1: 74 fingers of 2 um, L = 0.15 um; I1 = 6 mA at tt (81 uA a finger, gm/Id about 7),
-* gm1 about 42 mS; Cgs1 about 0.12 pF, so LG1-Cgs1 sits far above 4.8 GHz.
+* M1: 74 fingers of 2 um, L = 0.15 um; I1 = 5.9 mA at tt (79 uA a finger, gm/Id 7.5),
+* gm1 = 44 mS; Cgg1 = 0.12 pF, so LG1-Cgs1 sits far above 4.8 GHz.
 * Fingers equal to the R1 replica's unit (w = 2, nf = 1) in bias_mirror.
 xm1 s2 g1i vss vss sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=74 ad=21.46 as=22.04 pd=169.46 ps=174.04
 * M2: cascode, same size; gate at vcas (bypassed in the core) holds M1's drain at the R1
@@ -38,6 +38,7 @@ xm2 d2 vcas s2 vss sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=74 ad=21.46 as=22.04 
 * R_D = 110 ohm (l = 0.647): I1 R_D = 0.66 V <= 0.75 V, leaving M2 headroom at 1.62 V
 xrd d2 d2r vss sky130_fd_pr__res_high_po w=5.73 l=0.647
 * wire loads, 10 fF each on the RF nets (w = l = 2.09 um)
+xwrfin rfin vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ wire load
 xwfb fb vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ wire load
 xwfbr fbr vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ wire load
 xwg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ wire load

@@ -6,8 +6,8 @@
 * MOS diffusions by the kit's symbol convention (see driver.spice).
 .subckt power_stage vdd vss g3 dout doutr out
 * M3: 80 fingers of 2 um, L = 0.15 um, at its own current density (design review R6):
-* I3 = 22 mA at tt (275 uA a finger, gm/Id about 3.5), gm3 about 75 mS; a small gate
-* (Cgg about 0.15 pF) keeps the d3 pole above the band. Sized for class A at ss_cold,
+* I3 = 23 mA at tt (290 uA a finger, gm/Id about 3.2), gm3 about 74 mS; a small gate
+* (Cgg about 0.13 pF) keeps the d3 pole above the band. Sized for class A at ss_cold,
 * where the constant-gm law leaves about 0.57x of the current (design review R3).
 * Fingers equal to the R3 replica's unit (w = 2, nf = 1) in bias_mirror.
 xm3 dout g3 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78

@@ -50,21 +50,21 @@ figure and where it is.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| s11: S11, worst over 3.1-4.8 GHz | <= -10 dB | -12.06 dB | -8.99 dB (ff_cold) | missed at ff_cold, ff_hot (pending) |
-| s21: S21, least over the band | >= 12 dB | 16.54 dB | 15.10 dB (ss_hot) | met |
-| gd: group-delay variation, half of max - min | <= 60 ps | 2.51 ps | 3.63 ps (ss_cold) | met |
+| s11: S11, worst over 3.1-4.8 GHz | <= -10 dB | -11.91 dB | -8.90 dB (ff_cold) | missed at ff_cold, ff_hot (pending) |
+| s21: S21, least over the band | >= 12 dB | 16.53 dB | 15.09 dB (ss_hot) | met |
+| gd: group-delay variation, half of max - min | <= 60 ps | 2.58 ps | 3.73 ps (ss_cold) | met |
 | comp: gain at 2 dBm out less S21, 4 GHz | -1 to +1 dB | -0.18 dB | -0.96 dB (ff_hot) | met |
 | mu: Edwards-Sinsky, least over 0.1-20 GHz | >= 1 | 1.018 | 1.012 (ff_hot) | met |
 | ref_start: I_ref at 90% after the supply crosses 1.62 V | <= 2 us | 0 us | 0 us (all) | met |
 | power: supply power, idle, tt | <= 90 mW | 53.8 mW | (tt only) | met |
-| main_tt: whole-circuit gain at 4 GHz from zero supply, tt | >= 12 dB | 17.20 dB | (tt only) | met |
-| main: the same at every corner | >= 12 dB | 17.20 dB | 15.67 dB (ss_hot) | met |
+| main_tt: whole-circuit gain at 4 GHz from zero supply, tt | >= 12 dB | 17.19 dB | (tt only) | met |
+| main: the same at every corner | >= 12 dB | 17.19 dB | 15.67 dB (ss_hot) | met |
 | ring: output 2-4 ns after the burst over the burst's | <= -40 dB | -99.9 dB | -95.4 dB (ff_cold) | met |
-| s21_mc: S21 at 4 GHz, every mismatch sample | >= 12 dB | 16.77 dB least of 30 | | met |
+| s21_mc: S21 at 4 GHz, every mismatch sample | >= 12 dB | 16.78 dB least of 30 | | met |
 | iref_mc: sigma/mean of I_ref over mismatch | <= 0.05 | 0.0178 | | met |
 | model_s21: model S21 less the transistors' | <= 1 dB | | | not built (pending) |
 | stress (project's own): peak Vds or Vgd of an RF device at 2 dBm out | <= 1.95 V | 1.44 V | 1.70 V (ff_cold) | met |
-| s22 (stretch): S22, worst over the band | <= -10 dB | -7.89 dB | -6.45 dB (ss_cold) | missed, printed only |
+| s22 (stretch): S22, worst over the band | <= -10 dB | -7.87 dB | -6.44 dB (ss_cold) | missed, printed only |
 | pae (stretch): PAE at OP1dB, 4 GHz, model | >= 4 % | | | not built |
 
 Operating point at each corner (sp bench, schematic): I_ref 64.2 uA at tt (37.0 at

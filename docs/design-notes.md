@@ -17,7 +17,7 @@ not part of the sign-off.
    inductor raises the gate voltage by the tank's Q just where the feedback turns
    positive (design review, notes). Fix: LG1 down to 0.87 nH and a 43 ohm res_high_po
    (R_GS) in series with the gate to damp the tank; mu then stays above 1.16 from 0.3 to
-   20 GHz in the scratch runs, and the tank lies near 14 GHz.
+   20 GHz in the scratch runs, and the tank lies near 16 GHz.
 3. **Gain short at the planned power-stage density.** M3 at 144 um and 320 uA a finger
    ran at gm/Id = 3.3 (gm3 = 69 mS) and S21 was 9-11 dB; SKY130's nfet_01v8 at
    L = 0.15 um needs about 90 uA/um for gm/Id = 5 and about 50 uA/um for 7, whatever the
@@ -73,3 +73,13 @@ Runs: the bias blocks' own deck `benches/blocks/bias.sp` (and `bias_supply.sp`,
 Open from these runs (pending, corners are the next step): at ff_hot M2 keeps only
 0.06 V over its Vdsat and M3's drain sits at 0.67 V (I1 9.8 mA, I3 38.9 mA); with a dead
 reference vg3 floats high and I3 is 6-25 mA, which bears on the F1 fault's power figure.
+
+## Method
+
+15. **Scratch decks without signoff's start-up file differ from the sign-off runs.** The
+    RF chain's first search ran plain ngspice; signoff's `.spiceinit` sets
+    `ngbehavior=hsa`, and with it the same netlist at tt gives I1 = 5.88 mA and
+    I_ref = 64.2 uA, against 6.57 mA and 62.6 uA without (an operating-point deck of
+    the whole IP, run both ways). Fix: exploration decks run with signoff's start-up file
+    (`SPICE_USERINIT_DIR` set to its folder) or through `signoff sim`, and every figure
+    in the docs comes from a signoff run.

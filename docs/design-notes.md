@@ -81,5 +81,6 @@ reference vg3 floats high and I3 is 6-25 mA, which bears on the F1 fault's power
     `ngbehavior=hsa`, and with it the same netlist at tt gives I1 = 5.88 mA and
     I_ref = 64.2 uA, against 6.57 mA and 62.6 uA without (an operating-point deck of
     the whole IP, run both ways). Fix: exploration decks run with signoff's start-up file
-    (`SPICE_USERINIT_DIR` set to its folder) or through `signoff sim`, and every figure
-    in the docs comes from a signoff run.
+    (`SPICE_USERINIT_DIR` set to its folder) or through `signoff sim`; every figure in
+    README.md and docs/review.md comes from a signoff run, and the scratch figures of
+    entries 1-4 are labelled as such.

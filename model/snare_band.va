@@ -1,0 +1,59 @@
+// ------------------------------------------------------------------------------
+// snare_band.va: behavioural model of the snare-band PA
+// ------------------------------------------------------------------------------
+// Continuous-time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module snare_band(rfin, rfout, vdd, vss);
+    inout rfin, rfout, vdd, vss;
+    electrical rfin, rfout, vdd, vss;
+    electrical port_l, port_c, pole1, pole2;
+
+    // ---- input port: series R, L, C to vss --------------------------------------
+    (* type="instance" *) parameter real rin   = 50     from (0:inf);   // ohm
+    (* type="instance" *) parameter real lin   = 0      from [0:inf);   // H
+    (* type="instance" *) parameter real cin   = 1e-9   from (0:inf);   // F
+
+    // ---- two-pole transconductance ----------------------------------------------
+    (* type="instance" *) parameter real gm    = 0.1    from (0:inf);   // S, output current per input volt at DC
+    (* type="instance" *) parameter real fp1   = 10e9   from (0:inf);   // Hz, driver pole
+    (* type="instance" *) parameter real fp2   = 10e9   from (0:inf);   // Hz, power-stage pole
+
+    // ---- output: Rapp AM-AM, admittance ------------------------------------------
+    (* type="instance" *) parameter real isat  = 0.03   from (0:inf);   // A, saturated output current
+    (* type="instance" *) parameter real p     = 2      from (0:inf);   // Rapp smoothness
+    (* type="instance" *) parameter real rout  = 100    from (0:inf);   // ohm
+    (* type="instance" *) parameter real cout  = 0      from [0:inf);   // F
+
+    // ---- supply current ---------------------------------------------------------
+    (* type="instance" *) parameter real iq    = 0.035  from [0:inf);   // A, quiescent
+    (* type="instance" *) parameter real k     = 0;                     // A of supply per A of |i_out|
+
+    real x, i_out;
+
+    analog begin
+        // input port
+        I(rfin, port_l)   <+ V(rfin, port_l) / rin;
+        V(port_l, port_c) <+ lin * ddt(I(port_l, port_c));
+        I(port_c, vss)    <+ cin * ddt(V(port_c, vss));
+
+        // two poles, unit resistance at each node
+        I(pole1, vss) <+ V(pole1, vss) - V(rfin, vss)
+                         + ddt(V(pole1, vss)) / (`M_TWO_PI * fp1);
+        I(pole2, vss) <+ V(pole2, vss) - V(pole1, vss)
+                         + ddt(V(pole2, vss)) / (`M_TWO_PI * fp2);
+
+        // AM-AM
+        x     = gm * V(pole2, vss);
+        i_out = x / pow(1 + pow(abs(x) / isat, 2 * p), 1 / (2 * p));
+
+        // output current into rfout, output admittance
+        I(vss, rfout) <+ i_out;
+        I(rfout, vss) <+ V(rfout, vss) / rout + cout * ddt(V(rfout, vss));
+
+        // supply
+        I(vdd, vss) <+ iq + k * abs(i_out);
+    end
+endmodule

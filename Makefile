@@ -10,8 +10,10 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 OSDI    := build/model/snare_band.osdi
+RUNS    := build/signoff/snare_band.sim
+COMPRESSION ?= results/compression_sweep.csv
 
-.PHONY: sim test pytest signoff lock layout model sweep png clean
+.PHONY: sim test pytest signoff lock layout model sweep touchstone startup datasheet png clean
 
 # The main bench at the typical corner: the whole circuit from zero supply, a 4 GHz burst.
 sim: layout
@@ -49,20 +51,56 @@ $(OSDI): model/snare_band.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# Compression and PAE on the model, 3.1-4.8 GHz every 100 MHz, five corners;
-# each corner's fit comes from its own block runs (the sweep bench).
-sweep: layout model
-	@rm -rf build/sweep
-	@set -e; for corner in $(CORNERS); do \
-		signoff sim signoff/snare_band.toml sweep --corner $$corner | tee build/sweep.$$corner.log; \
-	done
-	@mkdir -p results
-	$(PYTHON) benches/model.py --join build/sweep results/compression_sweep.csv --corners "$(CORNERS)"
-
 # The layout picture for the datasheet (committed)
 png: build/gds/snare_core.gds layout/png.py
 	@mkdir -p doc/img
 	$(PYTHON_EXE) layout/png.py build/gds/snare_core.gds doc/img/layout.png
+
+# ---- corner runs: the sweep, Touchstone views and the datasheet ------------
+# One run of bench $(1) at $$corner, its output in $(2)/sim_$$corner.log. signoff sim
+# exits 1 for a missed row too, even one that the sign-off judges at tt alone (power):
+# only an exit above 1, or no figure line (signoff prints the error in its place),
+# stops the loop.
+define simulate
+command="signoff sim signoff/snare_band.toml $(1) --corner $$corner --samples 0"; \
+echo "== $$command"; \
+status=0; $$command >$(2)/sim_$$corner.log 2>&1 || status=$$?; \
+if [ $$status -gt 1 ] || ! grep -q "^$(1) $$corner: [a-z][a-z0-9_]*=" $(2)/sim_$$corner.log; then \
+	cat $(2)/sim_$$corner.log; echo "make $@: $(1) at $$corner gave no figures"; exit 1; fi
+endef
+
+# Compression and PAE on the model, 3.1-4.8 GHz every 100 MHz, five corners;
+# each corner's fit comes from its own block runs (the sweep bench).
+sweep: layout model
+	@rm -rf build/sweep && mkdir -p build/sweep results
+	@set -e; for corner in $(CORNERS); do \
+		$(call simulate,sweep,build/sweep); \
+	done
+	$(PYTHON) benches/model.py --join build/sweep results/compression_sweep.csv --corners "$(CORNERS)"
+
+# Every signoff sim empties the bench's run folder, so each corner is converted or
+# copied at once. The set is written aside and moved in whole: a failed run leaves none.
+touchstone: layout
+	@rm -rf build/touchstone build/touchstone.part && mkdir -p build/touchstone.part
+	@set -e; for corner in $(CORNERS); do \
+		$(call simulate,sp,build/touchstone.part); \
+		$(PYTHON) -m rfmeas touchstone $(RUNS).sp/spec/sp/$$corner \
+			build/touchstone.part/snare_band_$$corner.s2p --corner $$corner --command "$$command"; \
+	done
+	@mv build/touchstone.part build/touchstone
+
+startup: layout
+	@rm -rf build/startup build/startup.part && mkdir -p build/startup.part
+	@set -e; for corner in $(CORNERS); do \
+		$(call simulate,startup,build/startup.part); \
+		cp $(RUNS).startup/spec/startup/$$corner/startup.dat build/startup.part/startup_$$corner.dat; \
+	done
+	@mv build/startup.part build/startup
+
+# The datasheet's plots in doc/img (committed); needs matplotlib, which the tests do not
+datasheet: touchstone startup
+	$(PYTHON) doc/plots.py --touchstone build/touchstone --startup build/startup \
+		--compression $(COMPRESSION) --out doc/img
 
 clean:
 	rm -rf build

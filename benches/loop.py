@@ -29,11 +29,8 @@ Z_POINTS        = 20      # a decade, for that comparison
 DC_PHASE_MAX    = 90.0    # deg, |arg T| at F_START: more is not negative feedback
 
 # ---- the loops and their cuts ------------------------------------------------
-# Each loop is cut at a gate: the gate side becomes NET_LOOP, fed from NET
-# through a 0 V probe. The beta multiplier of bias_ref is left whole because it
-# is positive feedback with a loop gain under 1, not a feedback amplifier.
-# In the extracted core the same device is found finger by finger from its
-# schematic line: its nets under the core's flat names, its count and size.
+# The beta multiplier stays whole: it is positive feedback with a loop gain
+# under 1, not a feedback amplifier.
 Cut = namedtuple("Cut", "instance terminal net")
 Finger = namedtuple("Finger", "model drain gate source body count w l")
 LOOPS = {
@@ -87,9 +84,7 @@ def loop_gain(tv, ti):
 def margin(freq, gain, name="loop"):
     """(phase margin in deg, its crossover in Hz, gain in dB at the lowest frequency).
 
-    Phase is unwrapped from the lowest frequency, where a negative-feedback
-    loop starts near 0 deg; the margin at a crossing is 180 deg plus the phase
-    there. Every crossing of |T| = 1 counts, and the least margin is the loop's.
+    Every crossing of |T| = 1 counts, and the least margin is the loop's.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -260,11 +255,7 @@ def number(text, what):
 
 
 def broken_copy(lines, name=MIRROR, copy=MIRROR_COPY, loops=LOOPS):
-    """Text of subcircuit NAME renamed COPY, each loop cut at its gate with probes.
-
-    The probes sit at 0 V DC and 0 AC; the control lines give one of them 1 at
-    a time. Each cut instance must exist once and hold the expected net.
-    """
+    """Text of subcircuit NAME renamed COPY, each loop's gate moved to NET_LOOP behind probes."""
     start, end = subckt(lines, name)
     present = nets(lines, name)
     body = [line.split() for line in lines[start + 1:end]]
@@ -285,11 +276,7 @@ def broken_copy(lines, name=MIRROR, copy=MIRROR_COPY, loops=LOOPS):
 
 
 def finger_of(lines, cut, mirror_name, mirror_nodes):
-    """The Finger that cut.instance of the mirror schematic becomes in the flat core.
-
-    A port of the mirror takes the core's net on MIRROR_NAME's node, an inner
-    net becomes MIRROR_NAME_NET. The count is nf times m, each of w / nf.
-    """
+    """The Finger that cut.instance of the mirror schematic becomes in the flat core."""
     start, end = subckt(lines, MIRROR)
     mirror_ports = ports(lines[start])
     if len(mirror_ports) != len(mirror_nodes):
@@ -306,7 +293,7 @@ def finger_of(lines, cut, mirror_name, mirror_nodes):
     flat = [mirror_nodes[mirror_ports.index(net)] if net in mirror_ports else f"{mirror_name}_{net}"
             for net in terminals]
 
-    # count and size of one finger
+    # one finger's count and size
     where = f"{MIRROR}: {cut.instance}"
     params = parameters(tokens)
     fingers = number(params.get("nf", "1"), f"{where} nf")
@@ -319,11 +306,9 @@ def finger_of(lines, cut, mirror_name, mirror_nodes):
 
 
 def is_finger(tokens, finger):
-    """True when an instance line is one finger of FINGER by its nets and model.
-
-    Magic writes a finger's drain and source either way round.
-    """
+    """True when an instance line is one finger of FINGER by its nets and model."""
     words = [token.lower() for token in tokens if "=" not in token]
+    # Magic writes drain and source either way round
     return (len(words) == 6 and words[0][0] == "x" and words[5] == finger.model
             and words[2] == finger.gate and words[4] == finger.body
             and sorted((words[1], words[3])) == sorted((finger.drain, finger.source)))
@@ -332,9 +317,7 @@ def is_finger(tokens, finger):
 def flat_copy(lines, fingers, name=CORE, copy=CORE_COPY):
     """Text of the flat subcircuit NAME renamed COPY, each loop cut at its fingers' gates.
 
-    Every finger of the cut moves its gate to the new net; capacitors and
-    every other device keep theirs. A loop that finds a count or a size other
-    than the schematic's is an error.
+    A count or a size other than the schematic's is an error.
     """
     start, end = subckt(lines, name)
     present = nets(lines, name)
@@ -389,10 +372,7 @@ def repointed(lines, parent=TOP, child=CORE, copy=CORE_COPY):
 
 
 def ac_control(path, cut_nets):
-    """Control lines of the broken deck: two .ac runs a loop, one probe driven in each.
-
-    PATH is the instance that holds the probes, cut_nets {loop: net cut}.
-    """
+    """Control lines of two .ac runs a loop, one probe under PATH driven in each."""
     sweep = f"ac dec {POINTS} {F_START:g} {F_STOP:g}"
     lines = []
     for loop, net in cut_nets.items():
@@ -422,11 +402,7 @@ def ip_file(ip_dir, level):
 
 
 class Bench:
-    """One corner's run: the files, the deck text, and ngspice in the run folder.
-
-    The loops are cut in the extracted core when the netlist defines snare_core
-    and no bias_mirror, else in the bias_mirror schematic.
-    """
+    """One corner's runs, cut in the extracted core or in the bias_mirror schematic."""
 
     def __init__(self, folder, header, netlist, ip_dir):
         self.folder = Path(folder)
@@ -447,7 +423,7 @@ class Bench:
             raise MeasError(f"{LEAD}: missing (the supply lead)")
         self.levels = {level: ip_file(ip_dir, level) for level in LEVELS if level not in held}
 
-        # hierarchy: xdut -> core -> mirror, named from the schematics
+        # hierarchy names from the schematics
         top = logical_lines(self.levels[TOP].read_text())
         core = cells
         if CORE not in held or self.extracted:
@@ -472,7 +448,7 @@ class Bench:
                 raise MeasError(f"the extracted {CORE} has no net {net}, {MIRROR}'s {port}")
             self.held[port] = f"{self.core_path}.{net}"
 
-        # broken copies, beside the decks; snare_band points at snare_core_loop
+        # broken copies beside the decks
         if self.extracted:
             self.fingers = {loop: finger_of(mirror, cut, mirror_name, mirror_nodes)
                             for loop, cut in LOOPS.items()}
@@ -492,12 +468,11 @@ class Bench:
         self.log = open(self.folder / "loop.log", "w", encoding="utf-8")
 
     def note(self, text):
-        """One line in loop.log."""
         self.log.write(text + "\n")
         self.log.flush()
 
     def deck(self, broken, control):
-        """Deck text: the template with the files, whole or broken, and the control lines."""
+        """Deck text of the whole product or of the broken copy."""
         paths = dict(self.levels)
         extra = []
         if broken:
@@ -515,7 +490,7 @@ class Bench:
         })
 
     def run(self, name, broken, control):
-        """Run NAME.sp in the run folder; the log's text, or MeasError on any failure."""
+        """Run NAME.sp in the run folder."""
         text, fallback = ngspice.run(self.folder, name, self.deck(broken, control))
         if fallback:
             self.note(f"{name}.sp: the operating point converged only by ngspice's transient fallback")
@@ -573,11 +548,10 @@ def check_copy(whole, broken, tolerance=OP_TOLERANCE):
 
 
 def check_impedance(whole, broken, tolerance=Z_TOLERANCE):
-    """{port: largest relative difference}; MeasError if the copy's AC differs from the product's.
+    """{port: largest relative difference} of the closed-loop impedances, copy against product.
 
-    With every probe at 0, the copy must give the product's closed-loop impedance
-    at each held output: a device, a capacitor or a connection lost in the copy
-    shows here even where it leaves the operating point alone.
+    A device or a capacitor lost in the copy shows here even where the operating
+    point does not move.
     """
     found = {}
     for port in HELD:
@@ -617,7 +591,7 @@ def loop_response(folder, loop):
 
 # ---- the bench ---------------------------------------------------------------
 def measure(ip_dir="ip"):
-    """The whole bench: the figures, or MeasError."""
+    """The figures, or MeasError."""
     folder, header, netlist, _ = ngspice.environment()
     bench = Bench(folder, header, netlist, ip_dir)
     try:
@@ -664,7 +638,6 @@ def measure(ip_dir="ip"):
 
 
 def main(argv=None):
-    """Print the figures and return 0, or print `error: ...` and return 1."""
     parser = argparse.ArgumentParser(description="phase margin of the bias feedback amplifiers")
     parser.add_argument("--ip-dir", default="ip",
                         help="folder of the IP's schematics, snare_core.spice and the rest (default ip)")

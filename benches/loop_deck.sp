@@ -1,6 +1,8 @@
+* snare-band loop bench
 * ------------------------------------------------------------------------------
-* loop_deck.sp: the whole IP at its operating point, RF ports terminated
+* loop_deck.sp: deck template of the loop bench
 * ------------------------------------------------------------------------------
+* the @NAME@ fields are filled by loop.py
 
 * models at the corner, listed cells, levels above them
 .include "@HEADER@"

@@ -1,10 +1,7 @@
+* snare-band main bench
 * ------------------------------------------------------------------------------
 * main.sp: the whole circuit amplifies a 4 GHz burst
 * ------------------------------------------------------------------------------
-* The supply ramps from zero in 1 us; the reference starts the bias by itself.
-* At 3 us a 4 GHz burst, -20 dBm available, 5 ns with 0.5 ns raised-cosine
-* edges. The 3 us before the burst are stepped coarsely; a PWL triangle repeated
-* from 2.998 us forces a time point every 5 ps over the burst and the ring-down.
 
 .include ip/ind_q10.spice
 .include ip/snare_band.spice
@@ -12,16 +9,17 @@
 
 * ---- burst -------------------------------------------------------------------
 .param f0 = 4e9
-* EMF peak for -20 dBm available from 50 ohm: P = A^2 / (8 R)
+* -20 dBm available from 50 ohm: P = A^2 / (8 R)
 .param amp = {sqrt(8*50*1e-5)}
 .param tb = 3u trise = 0.5n tflat = 4n
 
-* ---- supply, through the stated lead -------------------------------------------
+* ---- supply, through the stated lead -----------------------------------------
+* a ramp from zero: the reference starts the bias by itself
 vdd   supply 0 pwl(0 0 1u {vdd})
 xlead supply vdd supply_lead
 vmon  vdd mon 0
 
-* ---- device and burst source ---------------------------------------------------
+* ---- device and burst source -------------------------------------------------
 xdut vdd 0 p1 p2 mon snare_band
 * the burst: a raised-cosine envelope times the carrier, behind 50 ohm
 bsrc src 0 v = amp * sin(2*pi*f0*(time - tb)) *
@@ -31,7 +29,7 @@ bsrc src 0 v = amp * sin(2*pi*f0*(time - tb)) *
 +   time < tb + 2*trise + tflat ? 0.5*(1 + cos(pi*(time - tb - trise - tflat)/trise)) : 0 )
 rs src p1 50
 rl p2 0 50
-* time points only: breakpoints every 5 ps over the burst and the ring-down window
+* a time point every 5 ps from 2.998 us, the steps before the burst stay coarse
 vgrid grid 0 pwl(0 0 5p 1m 10p 0 r=0 td=2.998u)
 rgrid grid 0 1k
 

@@ -1,26 +1,25 @@
+* snare-band sp bench
 * ------------------------------------------------------------------------------
 * sp.sp: S-parameters, bias currents and supply impedance
 * ------------------------------------------------------------------------------
-* Port 1 is rfin, port 2 rfout, both 50 ohm. Each port is driven in turn by a
-* 1 V AC EMF behind 50 ohm while the other is terminated, so S11 = 2 V1 - 1 and
-* S21 = 2 V2. rfmeas refuses a run whose operating point is unbiased.
 
 .include ip/ind_q10.spice
 .include ip/snare_band.spice
 .include benches/supply_lead.spice
 
-* ---- design copy ratios of bias_mirror -----------------------------------------
+* ---- design copy ratios of bias_mirror ---------------------------------------
 * I1 = 74 fingers x 1.25 I_ref, I3 = 96 fingers x 4.5 I_ref
 .csparam r1_ratio = 92.5
 .csparam r3_ratio = 432
 
-* ---- supply, through the stated lead -------------------------------------------
+* ---- supply, through the stated lead -----------------------------------------
 vdd   supply 0 {vdd}
 xlead supply vdd supply_lead
 * iref_mon tied to vdd through an ammeter, as a user ties it
 vmon  vdd mon 0
 
-* ---- device and ports ----------------------------------------------------------
+* ---- device and ports --------------------------------------------------------
+* each port driven in turn by 1 V AC behind 50 ohm
 xdut vdd 0 p1 p2 mon snare_band
 v1   s1 0 dc 0 ac 1
 r1   s1 p1 50

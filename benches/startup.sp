@@ -1,21 +1,19 @@
+* snare-band startup bench
 * ------------------------------------------------------------------------------
 * startup.sp: reference start-up and idle power from a supply ramp
 * ------------------------------------------------------------------------------
-* The supply ramps from 0 to vdd in 10 us from a source behind no resistance
-* but the stated lead, and holds to 20 us; no RF. rfmeas takes t_cross from the
-* ramp (10 us x 1.62 / vdd), since at 1.62 V the ramp ends at the crossing.
 
 .include ip/ind_q10.spice
 .include ip/snare_band.spice
 .include benches/supply_lead.spice
 
-* ---- supply, through the stated lead -------------------------------------------
+* ---- supply, through the stated lead -----------------------------------------
 vdd   supply 0 pwl(0 0 10u {vdd} 20u {vdd})
 xlead supply vdd supply_lead
-* iref_mon tied to vdd through an ammeter: its current is I_ref, and in the supply
+* iref_mon tied to vdd through an ammeter
 vmon  vdd mon 0
 
-* ---- device, RF ports idle on 50 ohm -------------------------------------------
+* ---- device, RF ports idle on 50 ohm -----------------------------------------
 xdut vdd 0 p1 p2 mon snare_band
 r1   p1 0 50
 r2   p2 0 50

@@ -246,3 +246,44 @@ scratch copies of the project while the layout was built.
     trunk lands on a metal4 tongue beside CB1 instead. The top script catches every step
     and exits 1, and ``make layout`` deletes the old GDS first and checks that a new one
     was written.
+
+6. The model
+============
+
+Runs: ``signoff sim signoff/snare_band.toml model`` at the five corners (the block runs,
+the fit and the model), in the project and in a scratch copy with F2 planted, and scratch
+transients of the whole chain (extracted and schematic side by side, 20 ns, DFT over the
+last 4 ns) as the transistors' reference for compression.
+
+31. **Compression fitted to the power stage alone read 3 dB high.** The first fit drove the
+    power stage at d3 with a sine and put its AM-AM at the output; it gave OP1dB 8.66 dBm
+    at ff_hot, where the extracted chain compresses by 1 dB at about 5.3 dBm. At that drive
+    the driver itself is 1.1 dB into compression. Fix: the driver block runs twelve input
+    levels too (loaded by the power stage), and the model's one AM-AM is fitted to the two
+    stages in cascade.
+32. **A pure sine at d3 misses the driver's harmonics.** With F2 at ss_cold the power stage
+    compressed by 0.68 dB in its block and by 1.18 dB in the chain at the same d3
+    amplitude; the driver's second harmonic at d3 is 13% of the fundamental there. Fix: the
+    power stage is driven with the first three harmonics of d3, amplitude and phase, from
+    the driver block at each level.
+33. **A harmonic drive that starts away from zero moves g3's bias for 20 ns.** The first
+    harmonic drive started at 0.27 V; CINT carried that step to g3, whose DC sat 0.13 V low
+    in the measuring window (RB CINT is 17 ns), and the stage showed 0.5 dB of gain
+    expansion. Fix: the time origin moves to the fundamental's rising zero.
+34. **Rapp's curve never falls, the cascade does.** Past saturation the cascade's output
+    fell from 1.165 to 1.075 V at ff_hot; the fit ran Rapp's p to 182, and the model's
+    transient then stopped with "timestep too small". Fix: the fit uses the levels up to the
+    output's peak and holds p within 0.3-20.
+35. **The estimated wire loads undercount the drawn core.** The block decks use 10 fF on each
+    RF net (model/wire_loads.spice); the extraction puts 407 fF on rfin, 399 fF on fb,
+    303 fF on dout and 206-211 fF on d3, g3 and out (MIM bottom plates, pads and routes).
+    The schematic chain's S21 at 4 GHz lies 0.53-0.93 dB above the extracted chain's, which
+    is nearly all of s21_err_db (0.47-0.88 dB); the model against the schematic chain
+    differs by under 0.05 dB. The estimates stay as they were planned, so that the figure
+    shows the extraction's share; ss_cold keeps 0.12 dB of margin.
+36. **F2 moves OP1dB both ways.** With the R3 feed resistor doubled, I3 falls to 0.55 of its
+    design value. OP1dB on the model falls from 4.48 to 1.75 dBm at ss_cold (caught by
+    op1db), from 7.90 to 6.28 dBm at tt and from 10.23 to 6.77 dBm at ff_cold, but rises
+    from 4.06 to 4.71 dBm at ss_hot and from 5.29 to 9.13 dBm at ff_hot: with less current
+    the drain sits higher above the knee, and the gate drive swings the stage into class AB.
+    The extracted chain with F2 at ss_cold agrees: comp gives -1.88 dB at 2 dBm out.

@@ -166,13 +166,18 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
    * - N11
      - F2 had no row it is sure to fail; a halved I3 crashed comp's window
      - serious
-     - Project rows i1_ratio, i3_ratio; operating-point windows widened; op1db with the model
-     - F2 on i3_ratio at five corners
+     - Project rows i1_ratio, i3_ratio; operating-point windows widened; the project row
+       op1db (model.op1db_dbm >= 2 dBm at every corner) with a second F2 entry on it
+     - F2_i3_ratio and F2_op1db at five corners
      - caught, extracted: i3_ratio 0.557 (tt), 0.554 (ss_cold), 0.555 (ss_hot), 0.559
-       (ff_cold), 0.567 (ff_hot); I3 8.9-27.5 mA. The op1db entry waits for the model
+       (ff_cold), 0.567 (ff_hot); I3 8.9-27.5 mA. Model: op1db 1.75 dBm at ss_cold (fails),
+       6.28 (tt), 4.71 (ss_hot), 6.77 (ff_cold), 9.13 dBm (ff_hot); design notes, entry 36
    * - N12
      - model_s21 has no fair reference once the core is flat
      - serious
-     - Block decks with the wire loads in a file of their own; the extraction's share printed
-     - the model bench at five corners
-     - not yet: the model is pending
+     - Block decks on the leaf schematics with the estimated wire loads in
+       model/wire_loads.spice, which only the model's decks include; the bench prints
+       s21_sch_less_ext_db beside s21_err_db
+     - the model bench at five corners (signoff run)
+     - met: s21_err_db 0.47-0.88 dB (ss_cold worst), of which the extraction's share is
+       0.53-0.93 dB; the model against the schematic chain within 0.05 dB (entry 35)

@@ -1,10 +1,9 @@
 * ------------------------------------------------------------------------------
 * ind_q10.spice: off-core inductor, Q = 10 at 4 GHz
 * ------------------------------------------------------------------------------
-* The DC resistance rdc stays in series; the rest of the 4 GHz loss sits across
-* the inductance, so that no operating point rests on the RF loss. rp solves
-* Q = X rp^2 / (X^2 rp + rdc (rp^2 + X^2)) for Q = 10, X = 2 pi 4 GHz l.
-* No self-resonance is modelled. Not part of the drawn core.
+* rdc stays in series and the rest of the loss sits across l, so that no operating
+* point rests on the RF loss: rp solves Q = X rp^2 / (X^2 rp + rdc (rp^2 + X^2)).
+* No self-resonance is modelled.
 .subckt ind_q10 a b l=1n rdc=0.1
 .param x  = {2*3.14159265*4e9*l}
 .param q  = 10

@@ -5,25 +5,22 @@
 
 .subckt snare_core vdd vss rfin fb g1 d2 d2r d3 dout doutr out iref_mon
 
-* ---- blocks --------------------------------------------------------------------
+* ---- blocks ------------------------------------------------------------------
 xref vdd vss vbp vbn bias_ref
 xmir vdd vss vbp vbn vg1 vg3 vcas iref_mon bias_mirror
 xdrv vdd vss rfin fb g1 vg1 vcas d2 d2r d3 driver
 xis vss d3 g3 vg3 interstage
 xps vdd vss g3 dout doutr out power_stage
 
-* ---- supply bypass -------------------------------------------------------------
-* 80 pF against the class-A current and the supply lead (1 nH). A quarter sits
-* straight on vdd; three quarters sit behind RQ, about 10 ohm, the lead's
-* characteristic impedance with the direct part, which damps the lead-bypass
-* resonance near 0.6 GHz (undamped, mu fell to -0.6 there).
+* ---- supply bypass -----------------------------------------------------------
+* 80 pF, a quarter straight on vdd and the rest behind RQ: 10 ohm, the lead's
+* characteristic impedance, damps the lead-bypass resonance near 0.6 GHz
 xcb1  vdd  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 xcb2  vddq vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=48
 xrq   vdd vddq vss sky130_fd_pr__res_high_po w=5.73 l=0.55 m=10
 
-* ---- bias-line bypass ---------------------------------------------------------
-* 4 pF each, four 22.3 um units: with the >= 5 kohm gate feeds a 20 ns time
-* constant, so RF on a gate never reaches the mirror
+* ---- bias-line bypass --------------------------------------------------------
+* 4 pF each: 20 ns with the 5 kohm gate feeds, so no RF reaches the mirror
 xcbg1 vg1  vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
 xcbg3 vg3  vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
 xcbc  vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4

@@ -2,8 +2,6 @@
 # ------------------------------------------------------------------------------
 # png.py: picture of a sky130 GDS for the datasheet
 # ------------------------------------------------------------------------------
-# Run as $PYTHON_EXE layout/png.py IN.gds OUT.png (the klayout module),
-# or as klayout -zz -r layout/png.py -rd gds=IN.gds -rd png=OUT.png
 
 import sys
 
@@ -14,9 +12,9 @@ except ImportError:
     import pya as db
     import pya as lay
 
-# ---- layers -------------------------------------------------------------------
-# Drawn from the first row up, so the upper layers cover the lower ones.
-# Dither patterns: 0 solid, 1 hollow, 2-3 dotted, 5-8 hatched.
+# ---- layers ------------------------------------------------------------------
+# Drawn in this order, so the upper layers cover the lower ones. Dither patterns:
+# 0 solid, 1 hollow, 2-3 dotted, 5-8 hatched.
 LAYERS = [
     # name     layer  type  colour     dither
     ("nwell",    64,   20,  "#d8c8a0",  3),
@@ -38,7 +36,7 @@ HEIGHT_MAX_PX = 1000
 
 
 def arguments():
-    """GDS in and PNG out, from the command line or klayout's -rd variables."""
+    """GDS in and PNG out, from the command line or klayout's -rd gds=... png=..."""
     given = globals()
     if "gds" in given and "png" in given:
         return given["gds"], given["png"]
@@ -70,7 +68,7 @@ def main():
     top = layout.top_cell()
     view.select_cell(top.cell_index(), index)
 
-    # ---- layer table --------------------------------------------------------
+    # layer table
     for name, layer, datatype, colour, dither in LAYERS:
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@{index + 1}"
@@ -81,8 +79,7 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
 
-    # ---- size rulers and picture --------------------------------------------
-    # Margins in pixels: the left one holds the height's text
+    # rulers and picture
     box = top.dbbox()
     left_px, bottom_px, edge_px = 100, 45, 15
     scale = min((WIDTH_PX - left_px - edge_px) / box.width(),

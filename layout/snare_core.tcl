@@ -3,9 +3,7 @@
 # ------------------------------------------------------------------------------
 
 # ---- floorplan ---------------------------------------------------------------
-# Distances in um. Bottom to top: the supply bypass row, the bias row (the
-# bias block and the bias bypass group, both upside down so that their pins
-# face the channel), the channel, the RF chain, and the strip of the vdd strap.
+# distances in um
 set core(row_gap)       5.0    ;# supply row to bias row; vdd stack 1.34 um clear of CB1
 set core(block_gap)     4.0    ;# between the blocks of the bias row
 set core(column)        7.9    ;# vss column along the left edge, its right side
@@ -13,9 +11,8 @@ set core(reach)         1.0    ;# pin extension past a block's edge
 set core(riser)         0.4    ;# channel risers on met2
 set core(track)         0.8    ;# channel tracks on met3
 set core(track_space)   0.5
-# Supply paths sized for ff_hot, I3 = 48.2 mA and I1 = 9.9 mA, against the
-# kit's average-current limits at 90 C (met3 and met4 6.8 mA/um, met5 10.17
-# mA/um, via3 0.48 mA and via4 2.49 mA a cut)
+# Supply paths for I3 + I1 at ff_hot against the kit's limits at 90 C: met3 and
+# met4 6.8 mA/um, met5 10.17 mA/um, via3 0.48 mA, via4 2.49 mA a cut
 set core(vss_tab)       12.0   ;# I3 + I1 58 mA: 12 um met3, 493 via3 to the strap
 set core(vss_strap)     8.0    ;# 58 mA: met4 + met5, met3 + met4 under the trunk
 set core(vdd_tongue)    28.0   ;# 49 mA: 34 via4 in the row gap
@@ -27,7 +24,7 @@ set core(pad_stub)      2.0    ;# inductor pads up to the top edge
 set core(out_stub)      4.0    ;# out up to the top edge
 set core(out_reach)     2.0    ;# out stub clear of COUT (capm.11)
 
-# Channel nets, top track first where the pins allow; fb and g1 carry RF
+# channel nets, top track first
 set core(channel)       {fb g1 vcas vg1 vg3 d3r iref_mon}
 set core(left_exits)    {fb g1 iref_mon}
 set core(top_pads)      {d2 d2r d3 doutr dout}
@@ -39,7 +36,7 @@ array set pad_width     {d2r 4.0 doutr 12.0 dout 10.0}  ;# I1 on d2r, I3 on dout
 set core(ports)         {vdd vss rfin fb g1 d2 d2r d3 dout doutr out iref_mon}
 
 # ---- drawing tools -----------------------------------------------------------
-# Box on a layer in um, snapped to the 5 nm grid
+# box snapped to 5 nm grid
 proc core_paint {layer xa ya xb yb} {
     set values {}
     foreach value [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
@@ -72,9 +69,7 @@ proc core_stack {xa ya xb yb from to} {
     }
 }
 
-# A part drawn at (0, 0) in a scratch cell, placed upside down in snare_core
-# with its lower-left corner at x and its lower or upper edge at y, and
-# flattened. Returns the part's points moved to where they now lie.
+# part placed upside down
 proc core_flipped {call x y edge} {
     cellname create snare_core_part
     load snare_core_part -silent
@@ -98,17 +93,14 @@ proc core_flipped {call x y edge} {
     return $placed
 }
 
-# A part drawn where it lies; returns its points with its corner added
+# part placed upright
 proc core_upright {call x y} {
     set points [{*}$call]
     return [dict merge $points [dict create x $x y $y]]
 }
 
-# ---- tools of the parts -------------------------------------------------------
-# Lambdas that rf.tcl and bypass.tcl apply inside their procs: they read x0 and y0
-# of the caller's frame through upvar. A device is drawn by its generator in a
-# scratch cell, placed with its bounding box's lower-left corner at (x, y) and
-# flattened in place; the lambda returns its width and height.
+# ---- tools of the parts ------------------------------------------------------
+# Lambdas for rf.tcl and bypass.tcl; they read the caller's x0 and y0 by upvar
 set part_grid {{value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }}
@@ -159,7 +151,7 @@ if {[catch {
     load snare_core -silent
 
     # ---- blocks --------------------------------------------------------------
-    # Supply row, bias row upside down
+    # supply row, bias row
     set supply [core_upright {snare_bypass 0 0 supply} 0 0]
     set supply_top [dict get $supply height]
     set row_y [expr {$supply_top + $core(row_gap)}]
@@ -169,7 +161,7 @@ if {[catch {
     set group_x [expr {$bias_x + [dict get $bias width] + $core(block_gap)}]
     set group [core_flipped {snare_bypass 0 0 bias} $group_x $channel_y top]
 
-    # Channel height from the track widths; the RF chain sits on top of it
+    # channel height, RF chain above
     set widths {}
     foreach net $core(channel) {
         set track($net) [expr {[info exists track_width($net)] ? $track_width($net) : $core(track)}]
@@ -189,10 +181,8 @@ if {[catch {
         [dict get $rf width] + $core(out_reach) + $core(out_stub))}]
 
     # ---- channel -------------------------------------------------------------
-    # Each net runs on one met3 track and its pins reach it on met2 risers;
-    # a pin on another metal steps down to met2 just past its block's edge.
-    # Where a riser from the RF chain and one from the bias row overlap in
-    # x, the lower pin's track must lie below the upper pin's.
+    # One met3 track a net, reached on met2 risers. Where risers from above and
+    # below overlap in x, the lower pin's track must lie below the upper pin's.
     set pins {}
     foreach net $core(channel) {
         if {[dict exists $rf $net]} {
@@ -250,7 +240,7 @@ if {[catch {
         set span($net) [expr {$net in $core(left_exits) ? [list 0.0 0.0] : {}}]
     }
 
-    # Risers, the steps at the block edges and the vias onto the tracks
+    # risers and vias onto tracks
     set risers {}
     foreach pin $pins {
         lassign $pin net side x layer
@@ -298,13 +288,10 @@ if {[catch {
     }
 
     # ---- vss -----------------------------------------------------------------
-    # I3 + I1 leave the RF chain under M3 and take two ways to the vss port,
-    # each wide enough for all of it: down the leg and the bias bypass
-    # group's left tab onto the supply row's sheet, and along the strap and
-    # the column. The strap is met4 under met5, and met3 under met4 where
-    # the vdd trunk takes met5.
+    # I3 + I1 take two ways to the vss port, each wide enough for all of it:
+    # down the leg onto the supply row's sheet, and along the strap and column.
 
-    # CB1's top plate, from the bypass part's sizes
+    # CB1's top plate
     set plate_left [expr {$bypass_size(supply_tab) + 0.395}]
     set plate_right [expr {$bypass_size(supply_tab) + $bypass_size(supply_width) + 0.005}]
     set trunk_right [expr {$plate_right - 0.5}]
@@ -317,11 +304,11 @@ if {[catch {
         error "CB1's top plate is too narrow for the vdd tongue and the bias block's drop"
     }
 
-    # Column from the vss port's tab up to the strap: 58 mA, met4 + met5 7.9 um
+    # column to the strap, 58 mA
     core_stack 1.0 0.3 [expr {$core(column) - 1.0}] [expr {$supply_top - 1.0}] m3 m4
     core_stack 0.0 0.3 $core(column) $strap_top m4 m5
 
-    # RF chain's tab: 493 via3 onto the strap
+    # RF chain's tab, 493 via3
     lassign [dict get $rf vss] x y layer
     set tab_left [expr {$x - $core(vss_tab) / 2.0}]
     set tab_right [expr {$x + $core(vss_tab) / 2.0}]
@@ -354,7 +341,7 @@ if {[catch {
     core_paint $layer 1.0 [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
     core_stack 1.0 [expr {$y - 0.6}] [expr {$core(column) - 1.0}] [expr {$y + 0.6}] $layer m4
 
-    # Bias bypass group's vss tabs down onto the supply row's plates
+    # group's vss tabs
     set tab $bypass_size(bias_tab)
     foreach left [list 0.0 [expr {[dict get $group width] - $tab}]] {
         set left [expr {[dict get $group x] + $left}]
@@ -363,10 +350,8 @@ if {[catch {
     }
 
     # ---- vdd -----------------------------------------------------------------
-    # The bias block drops on met4 onto CB1's top plate. The RF chain is fed
-    # by a met5 trunk from a met4 tongue of that plate in the row gap, because
-    # via4 may not sit on the plate's contact, and a met4 + met5 strap above
-    # it. The tongue may be wider than the trunk for its via4 count.
+    # The RF chain's trunk starts from a met4 tongue of CB1's plate in the row
+    # gap, because via4 may not sit on the plate's contact.
 
     # Bias block's drop
     lassign [dict get $bias vdd] x y layer
@@ -376,7 +361,7 @@ if {[catch {
     core_stack [expr {$x - 0.6}] $stack_bottom [expr {$x + 0.6}] $stack_top $layer m4
     core_paint m4 [expr {$x - 1.0}] [expr {$supply_top - 5.0}] [expr {$x + 1.0}] $stack_top
 
-    # Tongue, trunk and strap to the RF chain's tab
+    # tongue, trunk and strap
     lassign [dict get $rf vdd] x y layer
     core_paint m4 $tongue_left [expr {$supply_top - 5.0}] $trunk_right [expr {$row_y - 0.5}]
     core_stack $tongue_left [expr {$supply_top + 0.6}] $trunk_right [expr {$row_y - 0.8}] m4 m5
@@ -393,8 +378,7 @@ if {[catch {
         [expr {max($trunk_right, $tab_right)}] $strap_high m4 m5
 
     # ---- pads at the core's edges --------------------------------------------
-    # Inductor pads rise on met3 to the top edge; out steps right and rises
-    # beside the RF chain; rfin already lies on the left edge.
+    # pads to the top edge
     set labels [dict create]
     foreach net $core(top_pads) {
         lassign [dict get $rf $net] x y layer

@@ -9,7 +9,7 @@
 module snare_band(rfin, rfout, vdd, vss);
     inout rfin, rfout, vdd, vss;
     electrical rfin, rfout, vdd, vss;
-    electrical port_l, port_c, pole1, pole2;
+    electrical port_l, port_c, pole1, pole2, out_l;
 
     // ---- input port: series R, L, C to vss --------------------------------------
     (* type="instance" *) parameter real rin   = 50     from (0:inf);   // ohm
@@ -21,10 +21,11 @@ module snare_band(rfin, rfout, vdd, vss);
     (* type="instance" *) parameter real fp1   = 10e9   from (0:inf);   // Hz, driver pole
     (* type="instance" *) parameter real fp2   = 10e9   from (0:inf);   // Hz, power-stage pole
 
-    // ---- output: Rapp AM-AM, admittance ------------------------------------------
+    // ---- output: Rapp AM-AM; series R, L to vss, shunt C -------------------------
     (* type="instance" *) parameter real isat  = 0.03   from (0:inf);   // A, saturated output current
     (* type="instance" *) parameter real p     = 2      from (0:inf);   // Rapp smoothness
     (* type="instance" *) parameter real rout  = 100    from (0:inf);   // ohm
+    (* type="instance" *) parameter real lout  = 0      from [0:inf);   // H
     (* type="instance" *) parameter real cout  = 0      from [0:inf);   // F
 
     // ---- supply current ---------------------------------------------------------
@@ -49,9 +50,11 @@ module snare_band(rfin, rfout, vdd, vss);
         x     = gm * V(pole2, vss);
         i_out = x / pow(1 + pow(abs(x) / isat, 2 * p), 1 / (2 * p));
 
-        // output current into rfout, output admittance
-        I(vss, rfout) <+ i_out;
-        I(rfout, vss) <+ V(rfout, vss) / rout + cout * ddt(V(rfout, vss));
+        // output current into rfout, output impedance
+        I(vss, rfout)   <+ i_out;
+        V(rfout, out_l) <+ lout * ddt(I(rfout, out_l));
+        I(out_l, vss)   <+ V(out_l, vss) / rout;
+        I(rfout, vss)   <+ cout * ddt(V(rfout, vss));
 
         // supply
         I(vdd, vss) <+ iq + k * abs(i_out);

@@ -1,44 +1,35 @@
 # ------------------------------------------------------------------------------
 # band.py: band limits, worst-case picks, decibels
 # ------------------------------------------------------------------------------
-"""Band limits, worst-case picks and decibels.
-
-A band is inclusive at both ends, with a tolerance of F_TOL on the grid points, so a
-grid point printed as 3.09999999e9 still belongs to the 3.1-4.8 GHz band.
-"""
 
 import numpy as np
 
 from rfmeas.errors import MeasError
 
-BAND_LO = 3.1e9   # Hz, low edge of the UWB low band
-BAND_HI = 4.8e9   # Hz, high edge
-F_MID = 4.0e9     # Hz, the spot frequency of s21_4g_db and of the transients
-STAB_LO = 0.1e9   # Hz, the mu row's span, low end
-STAB_HI = 20e9    # Hz, high end
-F_TOL = 1.0       # Hz, tolerance of a grid point on a band edge or spot frequency
-
-DB_FLOOR = -200.0  # dB, printed for a magnitude of 1e-10 or less (an exact zero has no dB)
+BAND_LO  = 3.1e9     # Hz, UWB low band
+BAND_HI  = 4.8e9     # Hz
+F_MID    = 4.0e9     # Hz, spot frequency
+STAB_LO  = 0.1e9     # Hz, mu span
+STAB_HI  = 20e9      # Hz
+F_TOL    = 1.0       # Hz, so that 3.09999999e9 is on the band edge
+DB_FLOOR = -200.0    # dB, an exact zero stays finite
 
 
 def db20(x, floor_db=DB_FLOOR):
-    """20 log10 |x|, never below floor_db (so that an exact zero stays finite)."""
+    """20 log10 |x|, never below floor_db."""
     mag = np.abs(np.asarray(x))
     with np.errstate(divide="ignore"):
         return np.maximum(20.0 * np.log10(mag), floor_db)
 
 
 def in_band(freq, lo, hi, tol=F_TOL):
-    """Mask of the points with lo - tol <= f <= hi + tol."""
+    """Mask of lo - tol <= f <= hi + tol."""
     freq = np.asarray(freq, dtype=float)
     return (freq >= lo - tol) & (freq <= hi + tol)
 
 
 def covers(freq, lo, hi, tol=F_TOL):
-    """Raise MeasError unless the grid reaches both band edges (within tol).
-
-    A worst case over part of a band is no worst case over the band.
-    """
+    """MeasError unless the grid reaches both band edges."""
     freq = np.asarray(freq, dtype=float)
     if freq.size == 0 or freq.min() > lo + tol or freq.max() < hi - tol:
         span = f"{freq.min():.6g}-{freq.max():.6g} Hz" if freq.size else "no points"
@@ -46,11 +37,9 @@ def covers(freq, lo, hi, tol=F_TOL):
 
 
 def worst(freq, values, lo, hi, pick, tol=F_TOL):
-    """Worst case of values over lo..hi: (value, frequency) of the max or the min.
+    """(value, frequency) of the max or min of values over lo..hi.
 
-    pick is "max" or "min". The grid need not be sorted, and the answer does not
-    depend on the order of the points; of equal values the lowest frequency is
-    returned. The grid must cover the band (covers), and no value in it may be NaN.
+    The order of the grid does not matter; of equal values the lowest frequency wins.
     """
     freq = np.asarray(freq, dtype=float)
     values = np.asarray(values)
@@ -66,15 +55,12 @@ def worst(freq, values, lo, hi, pick, tol=F_TOL):
     if np.isnan(v_in).any():
         raise MeasError(f"worst: NaN within {lo:.6g}-{hi:.6g} Hz")
     key = -v_in if pick == "max" else v_in
-    best = np.lexsort((f_in, key))[0]  # smallest key, then lowest frequency
+    best = np.lexsort((f_in, key))[0]  # ties to the lowest frequency
     return float(v_in[best]), float(f_in[best])
 
 
 def value_at(freq, values, f0, tol=F_TOL):
-    """The value at the grid point f0 (within tol); MeasError if the grid lacks it.
-
-    No interpolation: a spot figure must come from a simulated point.
-    """
+    """The value at the grid point f0, never interpolated."""
     freq = np.asarray(freq, dtype=float)
     hits = np.flatnonzero(np.abs(freq - f0) <= tol)
     if hits.size == 0:

@@ -1,11 +1,6 @@
 # ------------------------------------------------------------------------------
 # benches.py: figures of the sp, startup and main benches
 # ------------------------------------------------------------------------------
-"""Figures of the sp, startup and main benches from the files in their run folder.
-
-Each function reads what its bench's deck wrote with `wrdata`, and returns an ordered
-{figure name: value}; any fault raises MeasError, and then no figure is returned.
-"""
 
 import math
 import os
@@ -15,49 +10,43 @@ import numpy as np
 from rfmeas import band, oppoint, sparams, startup, tran, wrdata
 from rfmeas.errors import MeasError
 
-# sp bench: operating point, then log 0.1-20 GHz and linear 3.1-4.8 GHz every 25 MHz.
-SP_OP = "sp_op.dat"                        # iref_ua i1_ma i3_ma r1_design r3_design at the operating point
-SP_OP_NAMES = ("iref_ua", "i1_ma", "i3_ma", "r1_design", "r3_design")
-SP_LOG = ("sp_p1_log.dat", "sp_p2_log.dat")  # port 1 driven, port 2 driven
-SP_LIN = ("sp_p1_lin.dat", "sp_p2_lin.dat")
-SP_PORTS = (sparams.SCALE, sparams.PORT1, sparams.PORT2)
-SP_LIN_MIN_ROWS = 3                         # group delay needs 3 points at least
-SP_ZVDD = "sp_zvdd.dat"                     # v(vdd) for 1 A into the core's vdd pin, log sweep
+# ---- sp bench ----------------------------------------------------------------
+SP_OP           = "sp_op.dat"
+SP_OP_NAMES     = ("iref_ua", "i1_ma", "i3_ma", "r1_design", "r3_design")
+SP_LOG          = ("sp_p1_log.dat", "sp_p2_log.dat")   # port 1 driven, port 2 driven
+SP_LIN          = ("sp_p1_lin.dat", "sp_p2_lin.dat")
+SP_PORTS        = (sparams.SCALE, sparams.PORT1, sparams.PORT2)
+SP_LIN_MIN_ROWS = 3                                    # for the group delay
+SP_ZVDD         = "sp_zvdd.dat"                        # v(vdd) for 1 A into vdd
 
-# startup bench: time, reference current (A, positive), supply source current (A).
-STARTUP_FILE = "startup.dat"
+# ---- startup bench -----------------------------------------------------------
+STARTUP_FILE  = "startup.dat"
 STARTUP_NAMES = ("time", "iref", "isupply")
 
-# main bench: a 4 GHz burst from 50 ohm into 50 ohm after the supply has settled.
-MAIN_FILE = "main.dat"
-MAIN_NAMES = ("time", "vout", "vsrc")       # output across the load, source EMF
-MAIN_IREF = "iref"                          # optional fourth column, A
-F0 = band.F_MID                             # Hz, burst carrier
-BURST_T0 = 3.000e-6        # s, burst starts; 0.5 ns raised-cosine rise to the flat top
-BURST_FALL = 3.0045e-6     # s, 0.5 ns raised-cosine fall from here
-BURST_T1 = 3.005e-6        # s, burst ends
-GAIN_WINDOW = (3.002e-6, BURST_FALL)            # 10 periods on the flat top, settled
-RING_WINDOW = (BURST_T1 + 2e-9, BURST_T1 + 4e-9)  # 2-4 ns after the burst ends
+# ---- main bench --------------------------------------------------------------
+MAIN_FILE      = "main.dat"
+MAIN_NAMES     = ("time", "vout", "vsrc")
+MAIN_IREF      = "iref"                                # optional column, A
+F0             = band.F_MID                            # Hz
+BURST_T0       = 3.000e-6                              # s, start of the 0.5 ns rise
+BURST_FALL     = 3.0045e-6                             # s, start of the 0.5 ns fall
+BURST_T1       = 3.005e-6                              # s, end
+GAIN_WINDOW    = (3.002e-6, BURST_FALL)                # 10 periods on the flat top
+RING_WINDOW    = (BURST_T1 + 2e-9, BURST_T1 + 4e-9)
 RING_REFERENCE = GAIN_WINDOW
-IREF_WINDOW = (2.5e-6, BURST_T0)                # bias settled, before the burst
+IREF_WINDOW    = (2.5e-6, BURST_T0)                    # bias settled, no burst yet
 
 
 def _file(folder, name):
-    """Path of a bench output file in the run folder."""
     return os.path.join(folder, name)
 
 
 def sp_figures(folder):
-    """sp bench: operating-point check, then band figures of the two-port.
+    """sp bench figures, once the operating point passes its windows.
 
-    Refuses (MeasError) an operating point outside oppoint's windows before reading
-    any S-parameter. s11_max_db, s22_max_db: max of 20log|S| over 3.1-4.8 GHz;
-    s21_min_db: min over the band; s21_4g_db: at the 4.0 GHz grid point;
-    i1_ratio, i3_ratio: I1/I_ref and I3/I_ref over the design copy ratios that the
-    deck writes beside the currents (1 is the design);
-    gd_var_ps: (max - min)/2 of the S21 group delay over the band (linear sweep);
-    mu_min: least mu over 0.1-20 GHz (log sweep) and over the linear sweep;
-    zvdd_max_ohm: largest |Z| at the core's vdd pin over 0.1-20 GHz, supply lead in place;
+    gd_var_ps is (max - min) / 2 of the S21 group delay over the band; mu_min is
+    the least mu of both sweeps; i1_ratio and i3_ratio are the copy ratios over
+    their design values.
     """
     op = wrdata.read(_file(folder, SP_OP), names=SP_OP_NAMES)
     rows = op["iref_ua"].size
@@ -97,19 +86,16 @@ def sp_figures(folder):
 
 
 def startup_figures(folder, vdd):
-    """startup bench: t_cross_us, settle_us, iref_ua, power_mw (see startup.figures)."""
+    """startup bench figures (startup.figures)."""
     tr = wrdata.read(_file(folder, STARTUP_FILE), names=STARTUP_NAMES, min_rows=2)
     return startup.figures(tr["time"], tr["iref"], tr["isupply"], vdd)
 
 
 def main_figures(folder):
-    """main bench: gain_db, ring_db and, when main.dat has an iref column, iref_ua.
+    """main bench figures; iref_ua only when main.dat has an iref column.
 
-    gain_db = 20 log10(2 |Vout(f0)| / |Vsrc(f0)|), both fundamentals by DFT over
-    GAIN_WINDOW: the transducer gain from a 50 ohm source into a 50 ohm load (the
-    available voltage of the source is Vsrc / 2). ring_db: half peak-to-peak of vout
-    2-4 ns after the burst over that on the flat top. iref_ua: time-weighted mean of
-    iref over IREF_WINDOW.
+    Transducer gain, 50 ohm to 50 ohm: gain_db = 20 log10(2 |Vout(f0)| / |Vsrc(f0)|).
+    ring_db: half peak-to-peak of vout in RING_WINDOW over that in RING_REFERENCE.
     """
     tr = wrdata.read(_file(folder, MAIN_FILE), names=MAIN_NAMES, min_rows=2)
     t = tr["time"]
@@ -129,7 +115,7 @@ def main_figures(folder):
 
 
 def check_finite(figures):
-    """Raise MeasError for any figure that is not a finite number."""
+    """The figures, or MeasError naming those that are not finite."""
     bad = [k for k, v in figures.items() if not np.isfinite(v)]
     if bad:
         raise MeasError("figures without a finite value: " + ", ".join(bad))

@@ -1,17 +1,11 @@
 # ------------------------------------------------------------------------------
 # cli.py: command line of the benches post steps
 # ------------------------------------------------------------------------------
-"""Command line, the benches' post step: `python3 -m rfmeas {sp,startup,main} [DIR]`.
-
-Prints one `name = number` line a figure. On any MeasError it prints
-`error: <message>` and exits 1 with no figure at all, so that an error never becomes
-a figure. DIR defaults to $SIGNOFF_DIR; the startup supply to $SIGNOFF_VDD.
-"""
 
 import argparse
 import os
 
-from rfmeas import benches
+from rfmeas import benches, touchstone
 from rfmeas.errors import MeasError
 
 FORMAT = "{name} = {value:.6g}"
@@ -39,8 +33,8 @@ def _vdd(arg):
 
 
 def _parser():
-    """argparse parser of the three sub-commands."""
-    parser = argparse.ArgumentParser(prog="rfmeas", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="rfmeas",
+                                     description="figures of the sp, startup and main benches")
     sub = parser.add_subparsers(dest="command", required=True)
     for name, text in (("sp", "S-parameters, group delay, mu and bias from the sp bench"),
                        ("startup", "start-up figures from the startup bench"),
@@ -49,12 +43,36 @@ def _parser():
         cmd.add_argument("dir", nargs="?", help="run folder (default $SIGNOFF_DIR)")
         if name == "startup":
             cmd.add_argument("--vdd", help="supply in V (default $SIGNOFF_VDD)")
+
+    cmd = sub.add_parser("touchstone", help="an sp run's two-port as a Touchstone file")
+    cmd.add_argument("dir", help="run folder of the sp bench")
+    cmd.add_argument("out", help="file to write, ending in .s2p")
+    cmd.add_argument("--corner", help="corner named in the file (default: the run folder's name)")
+    cmd.add_argument("--command", dest="sim_command",
+                     help="the simulation command, named in the file")
     return parser
 
 
+def _touchstone(args):
+    """The touchstone sub-command: one line naming the file, or one error line."""
+    try:
+        network = touchstone.convert(_folder(args.dir), args.out, args.corner, args.sim_command)
+    except MeasError as exc:
+        print(f"error: {exc}")
+        return 1
+    except Exception as exc:  # anything unforeseen is an error too, never a file
+        print(f"error: {type(exc).__name__}: {exc}")
+        return 1
+    f = network.f
+    print(f"wrote {args.out}: {f.size} points, {f[0] / 1e9:g}-{f[-1] / 1e9:g} GHz")
+    return 0
+
+
 def main(argv=None):
-    """Run one sub-command; print its figures and return 0, or print the error and return 1."""
+    """0 with the figures printed, or 1 with one error line and no figure."""
     args = _parser().parse_args(argv)
+    if args.command == "touchstone":
+        return _touchstone(args)
     try:
         folder = _folder(args.dir)
         if args.command == "sp":
@@ -73,17 +91,13 @@ def main(argv=None):
 
 
 def report(measure, names):
-    """A command bench's output: measure() -> {name: value}, printed in names' order.
-
-    Returns 0 with `name = number` lines, or 1 with one `error: ...` line and no
-    figure, for a MeasError and for anything unforeseen alike.
-    """
+    """A command bench's output: measure()'s figures in names' order, or one error line."""
     try:
         figures = measure()
     except MeasError as exc:
         print(f"error: {exc}")
         return 1
-    except Exception as exc:  # anything unforeseen is an error too, never a figure
+    except Exception as exc:  # never a figure
         print(f"error: {type(exc).__name__}: {exc}")
         return 1
     for name in names:

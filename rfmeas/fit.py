@@ -7,7 +7,7 @@ The model's small-signal chain at frequency f, with s = j 2 pi f:
 
     Z_in  = rin + s lin + 1 / (s cin)
     i_out = gm v_in / ((1 + s / (2 pi fp1)) (1 + s / (2 pi fp2)))
-    v_out = i_out / (1 / R_L + 1 / rout + s cout)
+    v_out = i_out / (1 / R_L + 1 / (rout + s lout) + s cout)
 
 and i_out passes through Rapp's AM-AM, x / (1 + |x / isat|^(2p))^(1 / (2p)).
 """
@@ -111,12 +111,21 @@ def input_port(zin, f0):
     return zin.real, 0.0, -1.0 / (w * zin.imag)
 
 
-def output_admittance(zout, f0):
-    """(rout, cout) of the shunt R, C at the output; an inductive part is dropped."""
+def output_port(zout, f0):
+    """(rout, lout, cout): series R, L with zout at f0 when it is inductive, else R with shunt C."""
+    w = 2 * math.pi * f0
+    if not zout.real > 0:
+        raise MeasError(f"output resistance {zout.real:.4g} ohm at {f0:.4g} Hz is not positive")
+    if zout.imag >= 0:
+        return zout.real, zout.imag / w, 0.0
     y = 1.0 / zout
-    if not y.real > 0:
-        raise MeasError(f"output conductance {y.real:.4g} S at {f0:.4g} Hz is not positive")
-    return 1.0 / y.real, max(y.imag, 0.0) / (2 * math.pi * f0)
+    return 1.0 / y.real, 0.0, y.imag / w
+
+
+def output_admittance(f, rout, lout, cout):
+    """The model's output admittance at frequencies f."""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return 1.0 / (rout + s * lout) + s * cout
 
 
 # ---- poles --------------------------------------------------------------------------
@@ -199,24 +208,23 @@ def supply_slope(out_current, idd):
 def parameters(blocks, f0):
     """The model's instance parameters from read_blocks' arrays."""
     f = blocks["f"]
-    w0 = 2 * math.pi * f0
     rin, lin, cin = input_port(at(f, blocks["zin"], f0), f0)
-    rout, cout = output_admittance(at(f, blocks["zout"], f0), f0)
-    load = 1.0 / R0 + 1.0 / rout + 1j * 2 * math.pi * f * cout  # model's output admittance
+    rout, lout, cout = output_port(at(f, blocks["zout"], f0), f0)
+    load = 1.0 / R0 + output_admittance(f, rout, lout, cout)
     g2 = blocks["a2"] * load                                      # stage 2 as a transconductance
     fp1 = pole(f, blocks["a1"], f0)
     fp2 = pole(f, g2, f0)
     gm = abs(at(f, blocks["a1"], f0)) * abs(at(f, g2, f0)) * pole_factor(f0, fp1) * pole_factor(f0, fp2)
 
     # the two stages' AM-AM in cascade, as the output current's fundamental
-    load0 = abs(1.0 / R0 + 1.0 / rout + 1j * w0 * cout)
+    load0 = abs(1.0 / R0 + output_admittance(f0, rout, lout, cout))
     out_current = blocks["out"] * load0
     linear = blocks["vin"] * out_current[0] / blocks["vin"][0]
     top = int(np.argmax(out_current)) + 1  # Rapp never falls: no level past the peak
     isat, p = fit_rapp(linear[:top], out_current[:top])
     return {
         "rin": rin, "lin": lin, "cin": cin, "gm": gm, "fp1": fp1, "fp2": fp2,
-        "isat": isat, "p": p, "rout": rout, "cout": cout,
+        "isat": isat, "p": p, "rout": rout, "lout": lout, "cout": cout,
         "iq": blocks["iq"], "k": supply_slope(out_current, blocks["idd"]),
     }
 

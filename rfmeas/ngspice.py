@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # ngspice.py: run one deck in batch, refuse a failed run
 # ------------------------------------------------------------------------------
-"""Running ngspice from a command bench, where any error voids the run."""
 
 import os
 import re
@@ -11,9 +10,9 @@ from pathlib import Path
 
 from rfmeas.errors import MeasError
 
-MINUTES = 10  # a single ngspice run's time limit
+MINUTES = 10  # one run's time limit
 
-# Lines of an ngspice log that void its results.
+# lines that void a run
 ERROR = re.compile(
     r"^[ \t]*((Error|ERROR|Fatal|FATAL)\b(?![ \t]*=)|error:)|simulation\(s\) aborted|"
     r"interrupted due to error|Timestep too small|no such command|"
@@ -30,11 +29,7 @@ def errors(text):
 
 
 def run(folder, name, text, minutes=MINUTES):
-    """Write folder/NAME.sp, run `ngspice -b` there; the log's text, or MeasError.
-
-    The second value is True when the operating point converged only by ngspice's
-    transient fallback, which the caller notes.
-    """
+    """Run folder/NAME.sp in batch: (log text, True if the op needed the transient fallback)."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise MeasError("ngspice is not on PATH")
@@ -58,10 +53,7 @@ def run(folder, name, text, minutes=MINUTES):
 
 
 def environment():
-    """(run folder, header, netlist, vdd or None) of a command bench, from SIGNOFF_*.
-
-    MeasError when a path is missing or of the wrong kind, or the supply is no number.
-    """
+    """(run folder, header, netlist, vdd or None) of a command bench, from SIGNOFF_*."""
     paths = []
     for key, is_dir in (("SIGNOFF_DIR", True), ("SIGNOFF_HEADER", False), ("SIGNOFF_NETLIST", False)):
         value = os.environ.get(key)
@@ -80,7 +72,7 @@ def environment():
 
 
 def fill(template, fields):
-    """The text of a deck template with each @NAME@ field replaced."""
+    """A deck template's text with each @NAME@ field replaced."""
     text = Path(template).read_text()
     for key, value in fields.items():
         text = text.replace(key, value)

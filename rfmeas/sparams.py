@@ -1,14 +1,6 @@
 # ------------------------------------------------------------------------------
 # sparams.py: two-port, group delay and mu from .ac runs
 # ------------------------------------------------------------------------------
-"""The two-port from two .ac runs, its group delay and its stability factor mu.
-
-The benches drive one port from AC 1 V behind Z0 = 50 ohm while the other port is
-terminated in Z0. With the port voltage V = a + b (waves normalised to sqrt(Z0)) and
-the source's incident wave a = 1/2:
-    run 1 (port 1 driven):  S11 = 2 V1 - 1,   S21 = 2 V2
-    run 2 (port 2 driven):  S22 = 2 V2' - 1,  S12 = 2 V1'
-"""
 
 import numpy as np
 import skrf
@@ -16,16 +8,16 @@ import skrf
 from rfmeas.band import worst
 from rfmeas.errors import MeasError
 
-Z0 = 50.0          # ohm, port reference impedance of every bench
-SCALE = "frequency"  # wrdata scale of an .ac run
-PORT1 = "v(p1)"    # wrdata names of the two port voltages
-PORT2 = "v(p2)"
-FREQ_RTOL = 1e-9   # two runs share a grid when points agree within 1 ppb or 1 Hz
+Z0        = 50.0          # ohm
+SCALE     = "frequency"
+PORT1     = "v(p1)"
+PORT2     = "v(p2)"
+FREQ_RTOL = 1e-9          # one grid within 1 ppb or 1 Hz
 FREQ_ATOL = 1.0
 
 
 def _port_voltages(run, label):
-    """(frequency, V1, V2) of one run read by wrdata.read; both voltages complex."""
+    """(frequency, V1, V2) of one run; both voltages complex."""
     for name in (SCALE, PORT1, PORT2):
         if name not in run:
             raise MeasError(f"{label}: no vector '{name}'")
@@ -36,11 +28,12 @@ def _port_voltages(run, label):
 
 
 def s_matrix(run1, run2):
-    """(frequency, S) from run 1 (port 1 driven) and run 2 (port 2 driven).
+    """(frequency, S of shape (points, 2, 2)) from the two runs.
 
-    S has shape (points, 2, 2): S11 = 2 V1 - 1 and S21 = 2 V2 from run 1,
-    S22 = 2 V2' - 1 and S12 = 2 V1' from run 2. The runs must share their frequency
-    points, else MeasError.
+    Each port in turn is driven by 1 V AC behind Z0, the other terminated in Z0, so
+    the incident wave is 1/2 and V = a + b:
+        run 1 (port 1 driven):  S11 = 2 V1 - 1,   S21 = 2 V2
+        run 2 (port 2 driven):  S22 = 2 V2' - 1,  S12 = 2 V1'
     """
     f1, v1, v2 = _port_voltages(run1, "port 1 run")
     f2, w1, w2 = _port_voltages(run2, "port 2 run")
@@ -56,17 +49,15 @@ def s_matrix(run1, run2):
 
 
 def network(run1, run2, z0=Z0):
-    """The two-port as an skrf.Network (reference impedance z0) from the two runs."""
+    """The two-port of the two runs as an skrf.Network."""
     freq, s = s_matrix(run1, run2)
     return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=z0)
 
 
 def group_delay(freq, s21):
-    """Group delay gd = -d(phase of s21, unwrapped)/d(omega), in s.
+    """gd = -d(unwrapped phase of s21) / d(omega), in s.
 
-    omega = 2 pi f; central differences on the given (possibly uneven) grid, one-sided
-    at its two ends (numpy.gradient). The grid must rise strictly and be fine enough
-    that the phase moves by less than pi between points (unwrap).
+    The grid must be fine enough that the phase moves by less than pi between points.
     """
     freq = np.asarray(freq, dtype=float)
     s21 = np.asarray(s21, dtype=complex)
@@ -81,7 +72,7 @@ def group_delay(freq, s21):
 
 
 def gd_variation(freq, gd, lo, hi):
-    """Group-delay variation over lo..hi: (max - min) / 2 of gd, in gd's unit."""
+    """(max - min) / 2 of gd over lo..hi."""
     return (worst(freq, gd, lo, hi, "max")[0] - worst(freq, gd, lo, hi, "min")[0]) / 2.0
 
 
@@ -91,17 +82,11 @@ def delta(s):
 
 
 def mu(s):
-    """Edwards-Sinsky stability factor, for s of shape (points, 2, 2):
+    """Edwards-Sinsky stability factor; mu > 1 is unconditional stability.
 
         mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
 
-    mu > 1 is necessary and sufficient for unconditional stability; mu is the
-    distance from the centre of the Smith chart to the nearest output-plane load
-    that makes the input unstable. A lossless reciprocal matched through
-    (S11 = S22 = 0, S12 = S21 = 1) has mu = 1 exactly: |S12 S21| = 1 bounds the
-    denominator from below, so a passive through never exceeds 1. Where the
-    denominator vanishes (no transmission and S22 = Delta conj(S11)) mu is +inf for
-    |S11| < 1 and 0 otherwise (an isolated lossless input is not strictly stable).
+    Where the denominator vanishes, mu is +inf for |S11| < 1 and 0 otherwise.
     """
     s = np.asarray(s, dtype=complex)
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]

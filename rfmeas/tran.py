@@ -1,11 +1,6 @@
 # ------------------------------------------------------------------------------
 # tran.py: transient figures: DFT, means, ring-down
 # ------------------------------------------------------------------------------
-"""Transient figures: the fundamental by DFT, time-weighted means, ring-down ratio.
-
-ngspice's transient time points are not uniform, so every figure here works on the
-time axis, never on sample counts.
-"""
 
 import math
 
@@ -14,14 +9,15 @@ import numpy as np
 from rfmeas.band import db20
 from rfmeas.errors import MeasError
 
-MIN_PERIODS = 2          # the DFT needs at least this many whole periods
-MIN_PER_PERIOD = 64      # uniform points a period after resampling, at least
-PERIOD_SLACK = 1e-6      # periods: (t1 - t0) f0 = 9.9999999 still counts as 10
-RING_FLOOR_DB = -150.0   # dB, the ring ratio of a dead-flat window
+# ngspice's time steps are uneven: every figure works on the time axis
+MIN_PERIODS    = 2
+MIN_PER_PERIOD = 64       # after resampling
+PERIOD_SLACK   = 1e-6     # periods, so that 9.9999999 counts as 10
+RING_FLOOR_DB  = -150.0   # dB, a dead-flat window
 
 
 def _check_trace(t, v):
-    """Return t, v as float arrays of one shape with t strictly rising."""
+    """t and v as float arrays of one shape, t strictly rising."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -32,7 +28,7 @@ def _check_trace(t, v):
 
 
 def _check_window(t, t0, t1, what):
-    """Raise MeasError unless t0 < t1 and the trace spans [t0, t1]."""
+    """MeasError unless t0 < t1 and the trace spans [t0, t1]."""
     if not t1 > t0:
         raise MeasError(f"{what}: empty window {t0:.6g}-{t1:.6g} s")
     if t[0] > t0 or t[-1] < t1:
@@ -41,14 +37,11 @@ def _check_window(t, t0, t1, what):
 
 
 def fundamental(t, v, f0, t0, t1):
-    """Complex amplitude of v at f0, by DFT over the whole periods in [t0, t1].
+    """Complex peak amplitude of v at f0, by DFT over the whole periods in [t0, t1].
 
-    The window is trimmed to n = floor((t1 - t0) f0) whole periods from t0 (n >= 2,
-    else MeasError), resampled by linear interpolation onto N = n M uniform points
-    t_k = t0 + k / (M f0), M >= 64 a period (more where the trace is denser), and
-        X = (2 / N) sum_k v(t_k) exp(-j 2 pi f0 t_k).
-    A cosine A cos(2 pi f0 t + phi) gives X = A exp(j phi): |X| is the peak amplitude
-    and the phase is referred to t = 0, so two traces' fundamentals compare directly.
+    v is resampled linearly onto N uniform points t_k, M >= 64 a period:
+        X = (2 / N) sum_k v(t_k) exp(-j 2 pi f0 t_k)
+    The phase is referred to t = 0, so two traces compare directly.
     """
     t, v = _check_trace(t, v)
     if not f0 > 0:
@@ -69,10 +62,7 @@ def fundamental(t, v, f0, t0, t1):
 
 
 def window_mean(t, v, t0, t1):
-    """Time-weighted mean of v over [t0, t1]: (1 / (t1 - t0)) integral v dt, trapezoids.
-
-    The edges are interpolated linearly, so uneven steps weigh by their length.
-    """
+    """(1 / (t1 - t0)) integral v dt over [t0, t1], by trapezoids."""
     t, v = _check_trace(t, v)
     _check_window(t, t0, t1, "mean")
     inner = (t > t0) & (t < t1)
@@ -82,7 +72,7 @@ def window_mean(t, v, t0, t1):
 
 
 def half_peak_to_peak(t, v, t0, t1):
-    """(max - min) / 2 of v over [t0, t1], the edges interpolated linearly."""
+    """(max - min) / 2 of v over [t0, t1]."""
     t, v = _check_trace(t, v)
     _check_window(t, t0, t1, "peak-to-peak")
     inner = (t > t0) & (t < t1)
@@ -91,12 +81,7 @@ def half_peak_to_peak(t, v, t0, t1):
 
 
 def ring_ratio_db(t, v, window, reference, floor_db=RING_FLOOR_DB):
-    """20 log10(half peak-to-peak of v in window / half peak-to-peak in reference).
-
-    window and reference are (t0, t1) pairs in s. Never below floor_db: a dead-flat
-    window would give -inf, and the floor keeps the figure finite. A dead reference
-    gives no ratio (MeasError).
-    """
+    """20 log10 of v's half peak-to-peak in window over that in reference, floored."""
     ring = half_peak_to_peak(t, v, *window)
     ref = half_peak_to_peak(t, v, *reference)
     if not ref > 0:

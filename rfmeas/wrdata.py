@@ -1,14 +1,6 @@
 # ------------------------------------------------------------------------------
 # wrdata.py: reader of ngspice wrdata files
 # ------------------------------------------------------------------------------
-"""Reader for ngspice `wrdata` files written with `wr_singlescale` and `wr_vecnames`.
-
-Layout: one header line of vector names, then rows of numbers separated by blanks.
-The first column is the scale (frequency, time, or a dummy for an operating point).
-A complex vector takes two adjacent columns, real then imaginary, under its name
-written twice. ngspice ends every line with a newline, so a last line without one
-was cut short.
-"""
 
 import math
 import os
@@ -18,21 +10,17 @@ import numpy as np
 
 from rfmeas.errors import MeasError
 
-# A number as ngspice prints it (%e), or any plain decimal; nothing else (no nan,
-# inf, hex or Python's digit separators).
+# ngspice's %e or a plain decimal; float() would also take nan, inf and 1_0
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 
 def _is_number(token):
-    """True when token is a plain decimal number (see _NUMBER)."""
+    """True for a plain decimal number."""
     return _NUMBER.fullmatch(token) is not None
 
 
 def _columns(names, path):
-    """Group header names into vectors: [(name, first column, is_complex)].
-
-    A name written twice in a row is one complex vector; any other repeat is an error.
-    """
+    """[(name, first column, is complex)]; a name written twice in a row is complex."""
     vectors = []
     seen = set()
     k = 0
@@ -48,13 +36,10 @@ def _columns(names, path):
 
 
 def read(path, names=None, min_rows=1):
-    """Read a wrdata file into {name: numpy array}, complex where a name is a pair.
+    """{name: array} of a file written with wr_singlescale and wr_vecnames.
 
-    The first column is the scale and must rise strictly (a single row is allowed).
-    Raises MeasError for a missing or empty file, a header with no numbers below it,
-    a row whose column count differs from the header's (a truncated file, including a
-    last line cut mid-number), a token that is not a finite number, a scale that does
-    not rise strictly, fewer than min_rows rows, or a wanted name that is absent.
+    Any doubt about the file is a MeasError: ngspice ends every line with a newline
+    and writes a finite number in every column, and its scale rises strictly.
     """
     path = os.fspath(path)
     try:

@@ -1,12 +1,6 @@
 # ------------------------------------------------------------------------------
 # conftest.py: shared helpers of the test suite
 # ------------------------------------------------------------------------------
-"""Shared helpers of the rfmeas suite: run a test deck with ngspice, run the CLI.
-
-ngspice must be on PATH: a missing simulator fails the suite, it never skips it.
-Each deck runs once a session, in its own temporary folder; a test that changes
-files copies them into its own tmp_path first.
-"""
 
 import os
 import shutil

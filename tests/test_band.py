@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_band.py: tests of band picks
 # ------------------------------------------------------------------------------
-"""Worst-case picks over a band (case 4) and spot values."""
 
 import numpy as np
 import pytest

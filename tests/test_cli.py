@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_cli.py: tests of the command line
 # ------------------------------------------------------------------------------
-"""The command line as signoff runs it: figures, and errors that never become figures."""
 
 import shutil
 

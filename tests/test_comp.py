@@ -1,17 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_comp.py: tests of the comp command bench
 # ------------------------------------------------------------------------------
-"""The comp command bench (benches/comp.py).
-
-Fast unit tests of its pure parts (the drive search, the node names of an extracted
-core, the reductions of a transient to figures), then end-to-end runs on the stand-in
-under tests/cases/comp_standin (a small class-A amplifier of kit devices, not the IP):
-linear, driven into compression, with a dead bias, with a broken netlist, with a
-missing header, and with extracted node names on a schematic core.
-"""
 
 import concurrent.futures
-import csv
 import math
 import os
 import re
@@ -32,7 +23,7 @@ from rfmeas import MeasError, ngspice  # noqa: E402
 F0 = comp.F0
 
 
-# --- Node names ------------------------------------------------------------------------
+# ---- node names --------------------------------------------------------------
 def test_schematic_names_are_unchanged():
     for terminals in comp.DEVICES.values():
         for node in terminals:
@@ -51,17 +42,17 @@ def test_schematic_names_are_unchanged():
     ("xdut.xcore2.xdrv.s2", "xdut.xcore2.xdrv.s2"),  # another instance, not the core
 ])
 def test_extracted_names_flatten_below_the_core(node, flat):
-    assert comp.node_name(node, comp.DRAWN_AT) == flat
+    assert comp.node_name(node, extracted=True) == flat
 
 
 def test_stress_nodes_are_the_six_distinct_non_ground_terminals():
-    assert comp.stress_nodes() == ["xdut.xcore.xdrv.s2", "xdut.xcore.xdrv.g1i", "xdut.d2",
-                                   "xdut.xcore.vcas", "xdut.dout", "xdut.xcore.g3"]
-    flat = comp.stress_nodes(comp.DRAWN_AT)
-    assert flat[:2] == ["xdut.xcore.xdrv_s2", "xdut.xcore.xdrv_g1i"] and flat[2:] == comp.stress_nodes()[2:]
+    assert comp.NODES == ["xdut.xcore.xdrv.s2", "xdut.xcore.xdrv.g1i", "xdut.d2",
+                          "xdut.xcore.vcas", "xdut.dout", "xdut.xcore.g3"]
+    flat = [comp.node_name(node, extracted=True) for node in comp.NODES]
+    assert flat[:2] == ["xdut.xcore.xdrv_s2", "xdut.xcore.xdrv_g1i"] and flat[2:] == comp.NODES[2:]
 
 
-# --- Powers ------------------------------------------------------------------------------
+# ---- powers ------------------------------------------------------------------
 def test_power_conversions():
     assert comp.pout_dbm(math.sqrt(2 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-12)
     assert comp.pavail_dbm(math.sqrt(8 * 50 * 1e-3)) == pytest.approx(0.0, abs=1e-12)
@@ -71,7 +62,7 @@ def test_power_conversions():
         comp.dbm(0.0)
 
 
-# --- The drive search ----------------------------------------------------------------
+# ---- drive search ------------------------------------------------------------
 def rapp(gain_db, psat_dbm, p=2.0):
     """Pout(Pavail) in dBm of a Rapp AM-AM curve: linear gain, smooth saturation."""
     def measure(pin_dbm):
@@ -87,8 +78,8 @@ def test_first_drive_is_target_less_s21_and_a_linear_chain_needs_one():
     def linear(pin):
         seen.append(pin)
         return pin + 14.0
-    history, met = comp.search(linear, 14.0)
-    assert met and len(history) == 1 and seen == [pytest.approx(2.0 - 14.0)]
+    history = comp.search(linear, 14.0)
+    assert len(history) == 1 and seen == [pytest.approx(2.0 - 14.0)]
 
 
 def test_one_point_steps_with_slope_one():
@@ -113,30 +104,31 @@ def test_steps_are_held_to_the_slope_range_and_the_largest_step():
 
 @pytest.mark.parametrize("gain, psat", [(14.0, 12.0), (14.0, 5.0), (8.0, 4.0), (20.0, 3.5)])
 def test_search_meets_the_tolerance_within_four_transients(gain, psat):
-    measure = rapp(gain, psat)
-    history, met = comp.search(measure, gain)
-    assert met and len(history) <= comp.MAX_TRANSIENTS
+    history = comp.search(rapp(gain, psat), gain)
+    assert len(history) <= comp.MAX_TRANSIENTS
     assert abs(history[-1][1] - comp.TARGET_DBM) <= comp.TOL_DB
-    assert comp.final_point(history, met) == len(history) - 1
 
 
 def test_chain_that_cannot_give_2_dbm_is_an_error_naming_the_pout():
     measure = rapp(14.0, 1.0, p=8)   # saturates hard at 1 dBm
-    history, met = comp.search(measure, 14.0)
-    assert not met and len(history) == comp.MAX_TRANSIENTS
+    outs = []
+
+    def record(pin):
+        outs.append(measure(pin))
+        return outs[-1]
     with pytest.raises(MeasError) as err:
-        comp.final_point(history, met)
-    assert f"{history[-1][1]:.3f} dBm out" in str(err.value)
+        comp.search(record, 14.0)
+    assert len(outs) == comp.MAX_TRANSIENTS
+    assert f"{outs[-1]:.3f} dBm out" in str(err.value)
 
 
 def test_last_transient_within_0p2_db_still_reports():
     outs = iter([1.5, 1.8, 2.12, 1.9])   # never within 0.05 dB; the last is 0.1 dB off
-
-    history, met = comp.search(lambda pin: next(outs), 12.0)
-    assert not met and len(history) == 4
-    assert comp.final_point(history, met) == 3
+    history = comp.search(lambda pin: next(outs), 12.0)
+    assert len(history) == 4 and history[-1][1] == 1.9
+    outs = iter([1.5, 1.8, 2.12, 1.75])
     with pytest.raises(MeasError):
-        comp.final_point(history[:3] + [(history[3][0], 1.75)], False)
+        comp.search(lambda pin: next(outs), 12.0)
 
 
 def test_a_chain_without_gain_is_not_driven():
@@ -144,7 +136,7 @@ def test_a_chain_without_gain_is_not_driven():
         comp.search(lambda pin: pin, 2.0 - comp.MAX_PAVAIL_DBM - 1.0)
 
 
-# --- Reductions of a made-up transient --------------------------------------------------
+# ---- reductions of a made-up transient ---------------------------------------
 def made_up(t0=comp.TSAVE, t1=comp.TSTOP, step=2.5e-12, seed=7):
     """An uneven time axis like ngspice's over the saved span."""
     steps = np.random.default_rng(seed).uniform(0.6 * step, step, int((t1 - t0) / (0.6 * step)))
@@ -176,7 +168,6 @@ def test_reduce_transient_figures():
     t = made_up()
     w = 2 * np.pi * F0 * t
     vdd, amp, vpk = 1.8, 0.3, 0.4
-    nodes = {node: f"n{k + 1}" for k, node in enumerate(comp.stress_nodes())}
     data = {"time": t,
             "vout": vpk * np.cos(w + 0.3) + 0.02 * np.cos(2 * w),
             "vsrc": amp * np.sin(w),
@@ -184,9 +175,9 @@ def test_reduce_transient_figures():
             "isup": -(0.035 + 0.004 * np.sin(w)),       # negative, as ngspice gives it
             "iref": 100e-6 + 0 * t,
             "i3": -(0.024 + 0.003 * np.cos(w))}
-    for k, node in enumerate(nodes.values()):
-        data[node] = 0.5 + 0.1 * k + 0.2 * np.sin(w)
-    figures, _ = comp.reduce_transient(data, nodes)
+    for k, column in enumerate(comp.COLUMNS.values()):
+        data[column] = 0.5 + 0.1 * k + 0.2 * np.sin(w)
+    figures, _ = comp.reduce_transient(data)
     # The DFT interpolates linearly between about 100 points a period, which reads a
     # sine about 0.003 dB low; the source and the output share the error, so G does not.
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(vpk ** 2 / 100 / 1e-3), abs=5e-3)
@@ -199,12 +190,11 @@ def test_reduce_transient_figures():
 
 def test_a_supply_that_delivers_nothing_is_an_error():
     t = made_up()
-    nodes = {node: f"n{k + 1}" for k, node in enumerate(comp.stress_nodes())}
     data = {"time": t, "vout": np.cos(2 * np.pi * F0 * t), "vsrc": np.cos(2 * np.pi * F0 * t),
             "vsup": 1.8 + 0 * t, "isup": 0 * t, "iref": 0 * t, "i3": 0 * t,
-            **{col: 0 * t for col in nodes.values()}}
+            **{column: 0 * t for column in comp.COLUMNS.values()}}
     with pytest.raises(MeasError, match="no DC power"):
-        comp.reduce_transient(data, nodes)
+        comp.reduce_transient(data)
 
 
 def test_non_finite_figures_are_refused():
@@ -221,7 +211,7 @@ def test_ngspice_error_lines():
     assert ngspice.errors("Note: No compatibility mode selected!\ni(vmon) = 1e-4\n") == []
 
 
-# --- End to end on the stand-in ----------------------------------------------------------
+# ---- end to end on the stand-in ----------------------------------------------
 def header(folder):
     """A stand-in header made like signoff's: the kit's models at tt, 27 C, vdd = 1.8 V."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -305,11 +295,10 @@ def test_linear_standin_lands_on_2_dbm_with_no_gain_change(runs):
                                            abs=1e-4)
     assert 8 < fig["i3_ma"] < 45 and 30 < fig["iref_ua"] < 260
     assert 1.0 < fig["vstress_v"] < 2.5 and 20 < fig["pdc_mw"] < 90
-    with open(run / "comp_search.csv") as handle:
-        rows = list(csv.DictReader(handle))
-    assert 1 <= len(rows) <= comp.MAX_TRANSIENTS
-    assert float(rows[-1]["pout_dbm"]) == pytest.approx(fig["pout_dbm"], abs=1e-5)
-    assert float(rows[0]["pavail_dbm"]) == pytest.approx(2.0 - fig["s21_4g_db"], abs=1e-5)
+    drives = re.findall(r"Pavail (\S+) dBm, Pout (\S+) dBm", (run / "comp.log").read_text())
+    assert 1 <= len(drives) <= comp.MAX_TRANSIENTS
+    assert float(drives[-1][1]) == pytest.approx(fig["pout_dbm"], abs=1e-5)
+    assert float(drives[0][0]) == pytest.approx(2.0 - fig["s21_4g_db"], abs=1e-5)
 
 
 def test_compressed_standin_shows_negative_gain_change(runs):

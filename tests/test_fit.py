@@ -94,6 +94,7 @@ def test_known_parameters_are_fitted_back(blocks):
     assert got["cin"] == pytest.approx(KNOWN["cin"], rel=TOL_EXACT)
     assert got["lin"] == 0
     assert got["rout"] == pytest.approx(KNOWN["rout"], rel=TOL_EXACT)
+    assert got["lout"] == 0
     assert got["cout"] == pytest.approx(KNOWN["cout"], rel=TOL_EXACT)
     assert got["fp1"] == pytest.approx(KNOWN["fp1"], rel=TOL_POLE)
     assert got["fp2"] == pytest.approx(KNOWN["fp2"], rel=TOL_POLE)
@@ -109,6 +110,12 @@ def test_inductive_input_takes_series_l():
     w = 2 * math.pi * F0
     assert rin == 50
     assert w * lin - 1 / (w * cin) == pytest.approx(20, rel=1e-9)
+
+
+def test_inductive_output_takes_series_l():
+    rout, lout, cout = fit.output_port(100 + 25j, F0)
+    assert (rout, cout) == (100, 0)
+    assert 1 / fit.output_admittance(F0, rout, lout, cout) == pytest.approx(100 + 25j, rel=1e-12)
 
 
 def test_flat_stage_has_no_pole_in_band():

@@ -76,7 +76,7 @@ def test_double_injection_holds_when_the_cut_is_at_low_impedance():
     measured = loop.loop_gain(loop.voltage_ratio(v_load), loop.current_ratio(i_probe))
     true = gain(freq) * 1e3 / (1e6 + 1e3)
     assert np.max(np.abs(measured / true - 1)) < 1e-6
-    # one injection alone would be far off here
+    # one injection alone fails here
     assert np.max(np.abs(loop.voltage_ratio(v_load) / true - 1)) > 10
 
 
@@ -423,9 +423,8 @@ def test_a_netlist_without_the_cuts_is_an_error(tmp_path, monkeypatch, capsys, t
 
 
 # ---- the probes in ngspice ---------------------------------------------------
-# A loop of ideal elements: an inverting stage (1 Mohm input) drives two RC
-# sections back to its own input. The loop is cut at the stage's input as the
-# bench cuts bias_mirror, and run with the bench's own control lines.
+# An inverting stage driving two RC sections back to its own 1 Mohm input, cut
+# and probed with the bench's own functions
 TOY = """\
 .subckt stage in out
 rin in 0 1meg

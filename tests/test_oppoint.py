@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_oppoint.py: tests of the operating-point windows
 # ------------------------------------------------------------------------------
-"""Operating-point windows."""
 
 import pytest
 
@@ -27,7 +26,7 @@ def test_windows_are_inclusive_and_name_only_the_miss():
 
 
 def test_a_halved_copy_still_gives_figures():
-    # a bias slip that halves I3 at the slow, cold corner is judged by i3_ratio, not refused here
+    # I3 halved at ss_cold is for the i3_ratio row to judge
     check(37.0, 3.6, 7.0)
 
 

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_sparams.py: tests of S-parameters, group delay and mu
 # ------------------------------------------------------------------------------
-"""The two-port from two .ac runs: through, attenuator, delay line (cases 1-3), mu (case 9)."""
 
 import numpy as np
 import pytest
@@ -19,7 +18,7 @@ def two_port(folder, sweep):
                    wrdata.read(folder / f"sp_p2_{sweep}.dat"))
 
 
-# --- case 1: matched through ------------------------------------------------------
+# ---- matched through ---------------------------------------------------------
 @pytest.mark.parametrize("sweep", ["lin", "log"])
 def test_through(deck_run, sweep):
     net = two_port(deck_run("through.sp"), sweep)
@@ -29,13 +28,11 @@ def test_through(deck_run, sweep):
     np.testing.assert_allclose(db20(s[:, 1, 0]), 0.0, atol=1e-9)
     np.testing.assert_allclose(db20(s[:, 0, 1]), 0.0, atol=1e-9)
     np.testing.assert_allclose(group_delay(net.f, s[:, 1, 0]), 0.0, atol=1e-15)
-    # By hand: S11 = S22 = 0, S12 = S21 = 1, Delta = -1, so
-    # mu = (1 - 0) / (|0 - (-1) 0| + |1 x 1|) = 1: a lossless through sits at mu = 1,
-    # never above, since |S12 S21| = 1 alone fills the denominator.
+    # |S12 S21| = 1 alone fills the denominator: a lossless through never exceeds mu = 1
     np.testing.assert_allclose(mu(s), 1.0, atol=1e-9)
 
 
-# --- case 2: 6 dB attenuator ------------------------------------------------------
+# ---- 6 dB attenuator ---------------------------------------------------------
 @pytest.mark.parametrize("sweep", ["lin", "log"])
 def test_attenuator(deck_run, sweep):
     s = two_port(deck_run("atten6db.sp"), sweep).s
@@ -43,21 +40,21 @@ def test_attenuator(deck_run, sweep):
     np.testing.assert_allclose(db20(s[:, 1, 0]), -20 * np.log10(2), atol=1e-6)
     np.testing.assert_allclose(s[:, 0, 1], s[:, 1, 0], atol=1e-12)  # reciprocal
     assert np.all(db20(s[:, 0, 0]) < -40) and np.all(db20(s[:, 1, 1]) < -40)
-    # By hand: Delta = 0 - 0.25, mu = 1 / (0 + 0.25) = 4.
+    # Delta = -0.25, mu = 1 / 0.25
     np.testing.assert_allclose(delta(s), -0.25, atol=1e-9)
     np.testing.assert_allclose(mu(s), 4.0, rtol=1e-9)
 
 
-# --- case 3: delay line, and its sign reversed -----------------------------------
+# ---- delay line --------------------------------------------------------------
 @pytest.mark.parametrize("sweep", ["lin", "log"])
 def test_delay_line(deck_run, sweep):
     net = two_port(deck_run("delay100ps.sp"), sweep)
     s21 = net.s[:, 1, 0]
     gd = group_delay(net.f, s21)
     np.testing.assert_allclose(gd, 100e-12, atol=1e-12)
-    # the conjugate is a phase advance: the same delay with its sign reversed
+    # conjugate: a phase advance
     np.testing.assert_allclose(group_delay(net.f, np.conj(s21)), -100e-12, atol=1e-12)
-    # skrf's own group delay, -d(unwrapped phase)/d(omega), agrees
+    # skrf's group delay agrees
     np.testing.assert_allclose(gd, net.s21.group_delay[:, 0, 0].real, rtol=1e-9)
     np.testing.assert_allclose(mu(net.s), 1.0, atol=1e-9)
     assert gd_variation(net.f, gd, BAND_LO, BAND_HI) < 1e-12
@@ -96,7 +93,7 @@ def test_group_delay_refuses_bad_grids():
         group_delay([1e9, 3e9, 2e9], [1, 1j, -1])
 
 
-# --- case 9: mu against its formula on hand-made two-ports -----------------------
+# ---- mu on hand-made two-ports -----------------------------------------------
 def s_of(s11, s12, s21, s22):
     """A one-point S array of shape (1, 2, 2)."""
     return np.array([[[s11, s12], [s21, s22]]], dtype=complex)
@@ -116,8 +113,7 @@ def test_mu_hand_made_complex_unstable():
 
 
 def test_mu_without_transmission():
-    # No transmission and S22 = 0: the denominator vanishes; mu = +inf for |S11| < 1
-    # and 0 for a lossless isolated input (|S11| = 1), which is not strictly stable.
+    # denominator zero: an isolated lossless input is not strictly stable
     assert mu(s_of(0.3, 0, 0, 0))[0] == np.inf
     assert mu(s_of(1.0, 0, 0, 0))[0] == 0.0
 

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_tran.py: tests of the transient figures
 # ------------------------------------------------------------------------------
-"""Fundamental by DFT on uneven time points (case 8), means and the ring ratio."""
 
 import numpy as np
 import pytest

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_wrdata.py: tests of the wrdata reader
 # ------------------------------------------------------------------------------
-"""Reading ngspice wrdata files: good ones, and every kind of bad one (case 5)."""
 
 import numpy as np
 import pytest

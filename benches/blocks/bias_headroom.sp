@@ -1,18 +1,14 @@
-* bias headroom bench: how far below the corner's supply the reference holds
-*
-* bias_ref + bias_mirror with the loads of benches/blocks/bias.sp. The supply
-* ramps 0 -> vdd in 10 us, is held to 12 us, then falls slowly (40 us) to 1.0 V;
-* the descent is quasi-static against the bias's time constants (< 0.2 us).
-* I_ref is read at iref_mon. Figures:
-*   iref_ua       I_ref at the corner's supply (mean 11-12 us)
-*   vmin2_v       supply at which I_ref first falls 2% under that value
-*   vmin5_v       the same for 5%
-*   left2_v       vdd - vmin2_v: what is left at the 2% criterion
-*   iref_drop_pct fall of I_ref at vdd - 0.2 V, percent
+* snare-band bias headroom bench
+* ------------------------------------------------------------------------------
+* bias_headroom.sp: how far below vdd the reference holds
+* ------------------------------------------------------------------------------
+* The supply falls to 1.0 V over 40 us, slow against the bias's time constants
+* (under 0.2 us), so each point is quasi-static.
 
 .include ip/bias_ref.spice
 .include ip/bias_mirror.spice
 
+* ---- supplies and the loads of bias.sp ---------------------------------------
 vbias vddb 0 pwl(0 0 10u {vdd} 12u {vdd} 52u 1.0)
 vrf   vddr 0 pwl(0 0 10u {vdd} 12u {vdd} 52u 1.0)
 vmon  monp 0 pwl(0 0 10u {vdd} 12u {vdd} 52u 1.0)
@@ -34,6 +30,7 @@ rd3 vddr d3 24.0
 save v(vddb) i(vmon)
 tran 10n 52u 0 20n
 let iref = -i(vmon)
+* supplies where I_ref falls 2% and 5%, and its fall at vdd - 0.2 V
 meas tran i0 avg iref from=11u to=12u
 let vtop = vecmax(v(vddb))
 let vm02 = vtop - 0.2

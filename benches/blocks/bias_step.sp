@@ -1,21 +1,14 @@
-* bias loop bench: step response of the two feedback loops in bias_mirror
-*
-* Loops: R3's amplifier (d3r -> pair -> vg3 -> unit M3 -> d3r) and R1's stacked
-* diode (vg1 -> unit M1 -> unit M2 -> vg1). After the 0 -> vdd ramp (10 us) the
-* bench injects a 5 uA current step (2 ns edges) into vg3 at 12 us and into vg1 at
-* 16 us, from ideal sources outside the IP, with the loads and 2 pF bypass of
-* benches/blocks/bias.sp. A loop with little phase margin rings; a sound one
-* returns without crossing its final value.
-* Figures, for x = vg3 and vg1 (departures from the value just before the step):
-*   x_final_mv    the departure 3 us after the step (closed-loop output resistance
-*                 times 5 uA)
-*   x_over_pct    overshoot: (largest departure - final) / final, percent; a
-*                 first-order (well-damped) loop gives 0
-*   x_t90_ns      time from the step to 90% of the final departure
+* snare-band bias step bench
+* ------------------------------------------------------------------------------
+* bias_step.sp: step response of bias_mirror's two feedback loops
+* ------------------------------------------------------------------------------
+* A loop with little phase margin rings after a 5 uA step; a sound one returns
+* without crossing its final value.
 
 .include ip/bias_ref.spice
 .include ip/bias_mirror.spice
 
+* ---- supplies and the loads of bias.sp ---------------------------------------
 vbias vddb 0 pwl(0 0 10u {vdd} 24u {vdd})
 vrf   vddr 0 pwl(0 0 10u {vdd} 24u {vdd})
 vmon  monp 0 pwl(0 0 10u {vdd} 24u {vdd})
@@ -31,7 +24,7 @@ xm2 d2 vcas d1 0 sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=74 ad=21.46 as=22.04 pd
 rd2 vddr d2 121.2
 xm3 d3 g3 0 0 sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.84 ps=224.42
 rd3 vddr d3 24.0
-* the steps: current out of ground into the node
+* ---- 5 uA steps into vg3 and vg1 ---------------------------------------------
 ist3 0 vg3 pwl(0 0 12u 0 12.002u 5u 24u 5u)
 ist1 0 vg1 pwl(0 0 16u 0 16.002u 5u 24u 5u)
 

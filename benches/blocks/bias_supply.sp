@@ -1,15 +1,12 @@
-* bias block bench, supply sweep: the copy ratios at 1.62, 1.80 and 1.98 V
-*
-* Same circuit and loads as benches/blocks/bias.sp; at the run's process and
-* temperature the supply is set to each value in turn (alterparam), each a full
-* 0 -> vdd ramp. Figures: iref_ua_V, r1_V, r3_V, r1_err_pct_V, r3_err_pct_V,
-* m1_margin_v_V, m2_margin_v_V for V = 162, 180, 198.
-*
-* The loads, the bypass and the separate supply sources are those of bias.sp.
+* snare-band bias supply bench
+* ------------------------------------------------------------------------------
+* bias_supply.sp: copy ratios at 1.62, 1.80 and 1.98 V
+* ------------------------------------------------------------------------------
 
 .include ip/bias_ref.spice
 .include ip/bias_mirror.spice
 
+* ---- supplies and the loads of bias.sp ---------------------------------------
 .param tramp=10u
 vbias vddb 0 pwl(0 0 {tramp} {vdd} 20u {vdd})
 vrf   vddr 0 pwl(0 0 {tramp} {vdd} 20u {vdd})
@@ -33,6 +30,7 @@ xm3 d3 g3 0 0 sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=21
 rd3 vddr d3 24.0
 
 .control
+* each supply a whole ramp from zero
 foreach vs 1.62 1.80 1.98
   alterparam vdd = $vs
   reset

@@ -3,13 +3,9 @@
 # ------------------------------------------------------------------------------
 
 # ---- device sizes ------------------------------------------------------------
-# MOS as total width, length and fingers, as in ip/bias_ref.spice and
-# ip/bias_mirror.spice; res_high_po and MIM as width and length in um. A
-# res_high_po width must be one of the kit's generator widths. Rows share ring
-# lines, so devices of one row keep one finger width: MNM and MNK that of the
-# MNA unit, the amplifier row's 10 um, and MPX, MPV, MPQ and MPL are whole
-# numbers of the p_unit's 15 um fingers. Every PMOS row and the pair take two
-# fingers to a drain strip, so their finger counts are even.
+# MOS as total width, length and fingers; res_high_po and MIM as width and
+# length in um. Devices of one row share its ring lines and so one finger width,
+# and the PMOS rows take two fingers to a drain strip, so their counts are even.
 set bias_size(n_unit)        {10 3 2}      ;# MNA, MNB1-8, MNM: W L = 30 um^2 each
 set bias_size(mnk)           {5 3 1}       ;# half of MNA, 32 uA into the R3 ladder
 set bias_size(p_unit)        {480 1.5 32}  ;# MPA, MPB, MP1: the 64 uA mirror unit
@@ -35,17 +31,13 @@ set bias_size(ra)            {0.69 60}     ;# RA, 28 kohm
 set bias_size(cc)            {22 22}       ;# CC, 1 pF compensation on vg3
 
 # ---- block -------------------------------------------------------------------
-# Draws every device of bias_ref and bias_mirror except the replicas M1u, M2u
-# and M3u into the edit cell with the lower-left corner at (x0, y0) um. Routes
-# stay on met1 (vertical trunks) and met2 (horizontal bars). vg1, vcas, vg3,
-# d3r and iref_mon end on met3 at the bottom edge, vss on met2 at the left
-# edge and vdd on met2 at the top edge. Returns NET -> {x y layer} for these
-# seven nets, plus width and height. m1d has no device here.
+# The replicas M1u, M2u and M3u are drawn with the RF chain, not here. Routes
+# stay on met1 trunks and met2 bars.
 proc snare_bias {x0 y0} {
     global bias_size
 
     # ---- tools ---------------------------------------------------------------
-    # All coordinates are absolute um, snapped to the 5 nm grid when painted.
+    # absolute um, 5 nm grid
     set rect {{layer xa ya xb yb} {
         foreach name {xa ya xb yb} {
             set $name [format %.3f [expr {round([set $name] * 200.0) / 200.0}]]
@@ -55,9 +47,7 @@ proc snare_bias {x0 y0} {
         paint $layer
     }}
 
-    # A generator draws into a scratch cell centred on its origin; the cell is
-    # placed with that origin at (x, y) and flattened in place. One scratch
-    # cell serves every device of the same parameters.
+    # scratch cells shared by parameters
     set device {{generator parameters x y} {
         global snare_bias_cells
         if {![info exists snare_bias_cells]} {
@@ -82,8 +72,7 @@ proc snare_bias {x0 y0} {
         flatten -doinplace [getcell $scratch child 0 0 parent ${px}um ${py}um]
     }}
 
-    # Via between a met1 trunk and a met2 bar where both cover the box; kept
-    # 0.03 um inside it where the box allows
+    # via1 inside a box
     set via [list {xa ya xb yb} [string map [list RECT [list $rect]] {
         set dx [expr {max(0.0, min(0.03, (abs($xb - $xa) - 0.26) / 2.0))}]
         set dy [expr {max(0.0, min(0.03, (abs($yb - $ya) - 0.26) / 2.0))}]
@@ -91,14 +80,10 @@ proc snare_bias {x0 y0} {
             [expr {max($xa, $xb) - $dx}] [expr {max($ya, $yb) - $dy}]
     }]]
 
-    # One MOS device with its guard ring. Strips (nf + 1 nets, left to right)
-    # reach met2 bars inside the diffusion: levels lists the bars top to
-    # bottom, each a list of {net xa xb} segments. A strip named ring is
-    # bridged on met1 to the guard ring beside it; a segment of the ring's net
-    # also lands on the ring's met1 sides. Gates (nf nets) reach a bar over the
-    # top or bottom pads, {net xa xb}, or "-" for pads without a bar, or ""
-    # for no pads; a gate "=" ties an end finger to its outer strip (dummy).
-    # Returns the ring's met1 centre lines, the level and gate bar spans.
+    # MOS with its guard ring. levels: met2 bars top to bottom, each a list of
+    # {net xa xb}, reached by the strips of that net (a strip "ring" ties to the
+    # ring). top and bottom: the gate bar {net xa xb}, "-" for pads only, or ""
+    # for none; a gate "=" ties an end finger to its outer strip as a dummy.
     set mos [list {kind size x y strips gates levels top bottom {extra {}}} \
         [string map [list RECT [list $rect] DEVICE [list $device]] {
         lassign $size width length fingers
@@ -208,8 +193,7 @@ proc snare_bias {x0 y0} {
             levels $spans gates $gate_spans strips $xs]
     }]]
 
-    # res_high_po units in a row inside one guard ring, centred at (x, y).
-    # Returns the ring's centre lines and each unit's {x top bottom} pad centres.
+    # res_high_po row in a ring
     set res [list {size x y {units 1} {extra {}}} \
         [string map [list DEVICE [list $device]] {
         lassign $size w l
@@ -228,10 +212,8 @@ proc snare_bias {x0 y0} {
             bottom [expr {$y - $ring_y}] top [expr {$y + $ring_y}] pads $pads]
     }]]
 
-    # cap_mim_m3_1 at the generator's origin (x, y). The top plate leaves on
-    # met4 to the left near its lower edge and lands on met3 1.34 um clear of
-    # the plate (capm.11), then on a met2 pad; the bottom plate reaches a met2
-    # pad below its lower left corner. Returns both pads' {xa ya xb yb}.
+    # cap_mim_m3_1 with both plates on met2 pads; the top plate lands on met3
+    # 1.34 um clear of the plate (capm.11)
     set mim [list {w l x y} [string map [list RECT [list $rect] DEVICE [list $device]] {
         apply DEVICE sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] $x $y
         set hw [expr {$w / 2.0}]
@@ -254,8 +236,7 @@ proc snare_bias {x0 y0} {
                 [expr {$yb - 0.4}]]]
     }]]
 
-    # Drain strips of one common-centroid row: counts is {net strips ...};
-    # returns the nets left to right, mirror-symmetric about the centre
+    # common-centroid drain strips
     set centroid {{counts} {
         set halves {}
         set total 0
@@ -284,8 +265,7 @@ proc snare_bias {x0 y0} {
         return [concat $half $middle [lreverse $half]]
     }}
 
-    # Via from a met2 bar (ya to yb) onto the met1 trunk called name at x.
-    # Trunks are painted last, each over the span of its vias and reaches.
+    # via onto a met1 trunk
     set trunks [dict create]
     set hook [list {name x ya yb} [string map [list VIA [list $via]] {
         upvar 1 trunks trunks
@@ -305,7 +285,7 @@ proc snare_bias {x0 y0} {
         dict set trunks $name [list $x [expr {min($low, $y)}] [expr {max($high, $y)}]]
     }}
 
-    # Outgoing net on met3 from the trunk at (x, y) down to the bottom edge
+    # outgoing net down on met3
     set ports [dict create]
     set drop [list {net name x y} [string map [list RECT [list $rect] HOOK [list $hook]] {
         upvar 1 trunks trunks ports ports y0 y0
@@ -317,11 +297,8 @@ proc snare_bias {x0 y0} {
     }]]
 
     # ---- plan ----------------------------------------------------------------
-    # Lower band on the vss rail, left to right: R_S, the left trunks, the
-    # beta-multiplier array with the start-up above it, trunks G1, the
-    # amplifier row, trunks G2, the R3 ladder, trunks R2, the resistor column.
-    # Upper band over the met2 channel H1: the four PMOS rows between the left
-    # trunks and G2, then MC1 and CC.
+    # Lower band, left to right: R_S, beta-multiplier array, amplifier row, R3
+    # ladder, resistor column. Upper band over channel H1: PMOS rows, MC1, CC.
     set pitch 1.2
     set clear 0.9
     set mos_x {{size} {
@@ -372,7 +349,7 @@ proc snare_bias {x0 y0} {
         set edge $amp_right($name)
     }
 
-    # drain strips of the PMOS rows, two fingers each
+    # PMOS drain strips
     set unit $bias_size(p_unit)
     set p_w [apply $finger $unit]
     set p_l [lindex $unit 1]
@@ -422,8 +399,7 @@ proc snare_bias {x0 y0} {
     set ladder_cy [expr {$rail + [apply $res_y $bias_size(r3_unit)]}]
 
     # ---- beta multiplier: MNB around MNA; MNM and MNK beside the middle row ---
-    # The three rows share their guard ring lines. The middle row carries MNA's
-    # drain and source, MNM's drain (mc) and MNK's drain (vref3) as well.
+    # MNM and MNK beside MNA
     set alternate {{fingers odd even} {
         set strips {}
         for {set k 0} {$k <= $fingers} {incr k} {lappend strips [expr {$k % 2 ? $odd : $even}]}
@@ -528,8 +504,7 @@ proc snare_bias {x0 y0} {
     apply $rect m1 [expr {$px - 0.5}] $rail [expr {$px + 0.5}] $pbottom
 
     # ---- amplifier row: MNMC, MNL, MNT and the pair --------------------------
-    # Every device of this row keeps the same finger width. MNL's gate bar
-    # meets its drain bar (the diode) on a jumper in the gap beside MNMC.
+    # MNL's diode closes on a jumper beside MNMC
     set jump [expr {$amp_left(mnl) - 0.9}]
     set levels [list \
         [list [list vg3 [expr {$amp_left(pair) + 0.3}] [expr {$g2(vg3) + 0.3}]]] \
@@ -577,9 +552,7 @@ proc snare_bias {x0 y0} {
     set amp_top [dict get $pair top]
 
     # ---- R3 ladder: RF1 and RK1-RK9 between two dummies ----------------------
-    # Units left to right: dummy, RK1-RK4, RF1, RK5-RK9, dummy. Neighbours in
-    # the chain are joined head to head on met1; RK4 reaches RK5 over RF1 on
-    # met2. Each dummy is shorted along its length and tied to the ring (vss).
+    # dummy, RK1-RK4, RF1, RK5-RK9, dummy; RK4 reaches RK5 over RF1 on met2
     set ladder [apply $res $bias_size(r3_unit) $ladder_cx $ladder_cy $ladder_units \
         {viagb 80 viagt 80}]
     set pads [dict get $ladder pads]
@@ -630,8 +603,7 @@ proc snare_bias {x0 y0} {
     apply $hook vref3 $g2(vref3) {*}$bus_vref3
 
     # ---- PMOS rows: two mirror rows under two MPA/MPB rows -------------------
-    # Each drain strip serves the two fingers beside it; sources are vdd.
-    # The rows share ring lines; a dummy finger closes each end.
+    # dummies at both ends
     set rows_bottom [expr {$band_top + 3.4 + 0.265}]
     set row_index 0
     foreach row $rows {
@@ -710,7 +682,7 @@ proc snare_bias {x0 y0} {
     apply $hook vg1 $t(vg1) {*}[lindex $spans 2]
     apply $hook vbpc $t(vbpc) {*}[dict get $mc1 gates top]
 
-    # px, vcas and vdd cross to the R2 trunks under MC1
+    # px, vcas, vdd to R2
     set y [expr {[dict get $mc1 bottom] - 0.265 - 1.0}]
     foreach {net from to} {px px px2 vcas vcas vcas2 vddr vddr vdd2} {
         apply $rect m2 [expr {$g2($from) - 0.3}] [expr {$y - 0.6}] [expr {$t($to) + 0.3}] $y
@@ -719,7 +691,7 @@ proc snare_bias {x0 y0} {
         set y [expr {$y - 1.2}]
     }
 
-    # CC: top plate to vg3 on the left, bottom plate down to the ladder's ring
+    # CC to vg3 and ring
     set cc_bottom [expr {$ladder_top + 1.2}]
     set cc_cx [expr {$cc_left + $cc_w / 2.0 + 3.4}]
     set cc_cy [expr {$cc_bottom + 2.2 + $cc_l / 2.0}]
@@ -768,7 +740,7 @@ proc snare_bias {x0 y0} {
     apply $rect m1 [expr {$cx - 0.3}] $top_pad [expr {$cx + 0.3}] [lindex $pad(ry) 2]
     apply $rect m1 [expr {$cx - 0.3}] $rail [expr {$cx + 0.3}] [lindex $pad(rx) 2]
 
-    # RA's foot (ad) rises over its own body to the amplifier's ad level
+    # RA's foot to ad
     lassign $pad(ra) cx top_pad bottom_pad
     lassign $ad_y ya yb
     apply $rect m1 [expr {$cx - 0.3}] $bottom_pad [expr {$cx + 0.3}] $yb
@@ -784,7 +756,7 @@ proc snare_bias {x0 y0} {
     apply $drop vg1 vg1 $t(vg1) [lindex $pad(rc) 2]
     apply $drop vcas vcas2 $t(vcas2) [expr {$rail + 5.0}]
 
-    # vss rail along the bottom ring lines, vdd up to the top edge
+    # vss rail, vdd exit
     set block_top [expr {$rows_top + 1.0}]
     apply $rect m1 $x0 [expr {$rail - 0.115}] $block_right [expr {$rail + 0.115}]
     apply $rect m1 [expr {$x0 + 0.5}] [expr {$rail - 0.3}] $rs_cx [expr {$rail + 0.3}]

@@ -2,11 +2,9 @@
 # bypass.tcl: supply and bias-line bypass of snare_core, drawn flat
 # ------------------------------------------------------------------------------
 
-# ---- device sizes -------------------------------------------------------------
-# MIM sides and res_high_po lengths in um. One plate stands for each 20 pF or
-# 4 pF: LVS compares a MIM's total area only, so the schematic's 25 um and
-# 22.3 um units match, and a plate may be reshaped (w x l) for the floorplan.
-# The kit's generator draws plates over 30 um; the limit is its dialog's.
+# ---- device sizes ------------------------------------------------------------
+# One plate stands for each 20 pF or 4 pF, since LVS compares a MIM's total area
+# only. The kit's generator draws plates over 30 um; the limit is its dialog's.
 set bypass_size(supply_width)      100    ;# 20 pF a plate, 16 units of xcb1
 set bypass_size(supply_length)     100
 set bypass_size(supply_direct)     1      ;# xcb1 on vdd, 20 pF
@@ -22,13 +20,7 @@ set bypass_size(supply_tab)        8.0    ;# vss end tabs on metal3, met4 and me
 set bypass_size(bias_tab)          12.0   ;# I3 + I1 58 mA at ff_hot: 12 um met3
 set bypass_size(gap)               2.0    ;# between plates
 
-# ---- block --------------------------------------------------------------------
-# Draws one row of MIM units over a bar of metal3 into the edit cell with the
-# lower-left corner at (x0, y0) um. Group supply holds xcb1, the xrq column
-# and xcb2; group bias holds the three bias-line capacitors. Bottom plates are
-# one metal3 sheet on vss that reaches the lower edge at both ends; each top
-# plate drops on metal4 to its net's metal3 bar along the lower edge. Returns
-# NET -> {x y layer} for every outgoing net, plus width and height.
+# ---- block -------------------------------------------------------------------
 proc snare_bypass {x0 y0 group} {
     global bypass_size
     foreach key [array names bypass_size] {
@@ -40,7 +32,7 @@ proc snare_bypass {x0 y0 group} {
     set rect $::part_rect
     set device $::part_device
 
-    # ---- row of items -------------------------------------------------------
+    # ---- row of items --------------------------------------------------------
     if {$group eq "supply"} {
         set mim_width $supply_width
         set mim_length $supply_length
@@ -60,17 +52,15 @@ proc snare_bypass {x0 y0 group} {
         error "snare_bypass: group is supply or bias, not $group"
     }
 
-    # Frame of a MIM unit: the metal3 plate is 0.2 um outside the capacitor
-    # on three sides and 1.66 um on the right, under the plate's via column.
+    # MIM unit frame
     set unit_width [expr {$mim_width + 1.86}]
     set unit_height [expr {$mim_length + 0.4}]
     set plate_bottom [expr {$strap + 1.4}]
     set plate_top [expr {$plate_bottom + $unit_height}]
     set sheet_top $plate_top
 
-    # ---- MIM units and the damping column -----------------------------------
-    # Bars: one per run of a net, 1.4 um inside its units' plates (capm.11).
-    # The column's slot is 1 um clear of the plates on each side.
+    # ---- MIM units and the damping column ------------------------------------
+    # bars 1.4 um inside their units' plates (capm.11)
     set slot 9.39
     set x $tab
     set bars {}
@@ -89,7 +79,7 @@ proc snare_bypass {x0 y0 group} {
             set middle [expr {$x + 1.0 + 3.695}]
             set center [expr {$plate_bottom + 0.055 + $half}]
 
-            # Heads: lower ones to vdd on the left bar, upper ones to vddq
+            # heads to vdd and vddq
             for {set i 0} {$i < $damping_units} {incr i} {
                 set unit_center [expr {$center + ($i - ($damping_units - 1) / 2.0) * $pitch}]
                 set low_top [expr {$unit_center - $damping_length / 2.0 + 0.025}]
@@ -109,7 +99,7 @@ proc snare_bypass {x0 y0 group} {
             lappend bars vdd [expr {$middle - 3.1}] [expr {$middle - 0.6}]
             lappend bars vddq [expr {$middle + 0.6}] [expr {$middle + 3.1}]
 
-            # Guard ring up to the vss sheet
+            # guard ring to the sheet
             set ring [expr {$center + $half}]
             apply $rect via1 [expr {$middle - 3.0}] [expr {$ring - 0.255}] \
                 [expr {$middle + 3.0}] [expr {$ring + 0.1}]
@@ -133,7 +123,7 @@ proc snare_bypass {x0 y0 group} {
         set cap_right [expr {$cap_left + $mim_width}]
         set cap_bottom [expr {$plate_bottom + 0.2}]
 
-        # Top plate down on metal4 to the bar
+        # top plate to the bar
         apply $rect m4 [expr {$cap_left + 0.195}] 0.3 \
             [expr {$cap_right - 0.195}] [expr {$cap_bottom + 1.0}]
         apply $rect via3 [expr {$cap_left + 1.6}] 0.4 \
@@ -145,14 +135,14 @@ proc snare_bypass {x0 y0 group} {
     set right [expr {$x - $gap}]
     set width [expr {$right + $tab}]
 
-    # ---- vss sheet and end tabs ---------------------------------------------
+    # ---- vss sheet and end tabs ----------------------------------------------
     foreach {left end} [lrange $joins 2 end] {
         apply $rect m3 $left $plate_bottom $end $sheet_top
     }
     apply $rect m3 0 0 $tab $plate_top
     apply $rect m3 $right 0 $width $plate_top
 
-    # Substrate taps under both tabs, stepped up to the sheet
+    # substrate taps under the tabs
     foreach left [list 0.5 [expr {$right + 0.5}]] {
         set end [expr {$left + $tab - 1.0}]
         set y $plate_bottom
@@ -170,8 +160,8 @@ proc snare_bypass {x0 y0 group} {
     }
     dict set ports vss [list [expr {$x0 + $tab / 2.0}] [expr {$y0 + 0.2}] m3]
 
-    # ---- bars along the lower edge ------------------------------------------
-    # A run of one net is one bar; the first bar of an outgoing net is its port
+    # ---- bars along the lower edge -------------------------------------------
+    # one bar a run
     set runs {}
     foreach {net left end} $bars {
         if {[llength $runs] && [lindex $runs end-2] eq $net} {

@@ -1,13 +1,8 @@
-* 6 dB attenuator: a resistive 50 ohm pi pad from ideal resistors.
-* Test case for rfmeas, written by the snare-band project (not taken from elsewhere).
-* Pi pad for a voltage ratio K = 2 (20 log10 2 = 6.0206 dB) in Z0 = 50 ohm:
-* shunt R = Z0 (K + 1)/(K - 1) = 150 ohm, series R = Z0 (K^2 - 1)/(2 K) = 37.5 ohm.
-* Expected: S21 = S12 = 0.5 (-6.02 dB), S11 = S22 = 0 (far below -40 dB),
-* Delta = -0.25, mu = 1 / |S12 S21| = 4 at every frequency.
-* Ports as in the sp bench: port 1 is driven by vs1 (AC 1 V) behind rs1 = 50 ohm and
-* port 2 by vs2 behind rs2 = 50 ohm; the undriven source has AC 0, so its 50 ohm
-* terminates the port. Writes the four files of the sp bench: log 0.1-20 GHz at
-* 50 points a decade and linear 3.1-4.8 GHz every 25 MHz, port 1 then port 2 driven.
+* snare-band rfmeas test case
+* ------------------------------------------------------------------------------
+* atten6db.sp: 6 dB attenuator, a 50 ohm pi pad
+* ------------------------------------------------------------------------------
+* Shunt 150 ohm, series 37.5 ohm: S21 = S12 = 0.5, S11 = S22 = 0, mu = 4.
 
 vs1 s1 0 dc 0 ac 1
 rs1 s1 p1 50

@@ -1,12 +1,8 @@
-* Known delay line: a lossless ngspice T line, td = 100 ps, z0 = 50 ohm.
-* Test case for rfmeas, written by the snare-band project (not taken from elsewhere).
-* Expected: S21 = exp(-j omega 100 ps), so the group delay is 100 ps at every
-* frequency, S11 = S22 = 0, mu = 1 (lossless and matched). Its conjugate, a phase
-* advance, must give -100 ps (the sign of the group-delay function).
-* Ports as in the sp bench: port 1 is driven by vs1 (AC 1 V) behind rs1 = 50 ohm and
-* port 2 by vs2 behind rs2 = 50 ohm; the undriven source has AC 0, so its 50 ohm
-* terminates the port. Writes the four files of the sp bench: log 0.1-20 GHz at
-* 50 points a decade and linear 3.1-4.8 GHz every 25 MHz, port 1 then port 2 driven.
+* snare-band rfmeas test case
+* ------------------------------------------------------------------------------
+* delay100ps.sp: lossless 50 ohm line, 100 ps
+* ------------------------------------------------------------------------------
+* Group delay 100 ps at every frequency, mu = 1; its conjugate gives -100 ps.
 
 vs1 s1 0 dc 0 ac 1
 rs1 s1 p1 50

@@ -1,11 +1,8 @@
-* Test case for the loop bench, written by the snare-band project (not taken from elsewhere).
-* A flat snare_core in the form of Magic's extraction: one line a MOS finger, the
-* bias_mirror instance xmir's inner nets as xmir_NET, the core's own nets as drawn.
-* xmaa is X1 to X4, four 10/1 um fingers, two of them written source first as
-* Magic does; xmab (X0, X5) shares the tail but is gated by xmir_vref3. xm1u is X7,
-* one 2/0.15 um finger under xm2u (X6). Expected: the cut moves the gates of X1 to
-* X4 onto xmir_d3r_r3 and of X7 onto vg1_r1; every other device and every
-* capacitor keeps its nets.
+* ------------------------------------------------------------------------------
+* loop_flat_core.spice: snare_core as Magic's extraction writes it
+* ------------------------------------------------------------------------------
+* xmaa is X1 to X4, two written source first; xm1u is X7. The cut moves only
+* their gates, onto xmir_d3r_r3 and vg1_r1.
 .subckt snare_core vdd vss rfin fb g1 d2 d2r d3 dout doutr out iref_mon
 X0 vg3 xmir_vref3 xmir_tl vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=1
 X1 xmir_ad xmir_d3r xmir_tl vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=2.9 ps=20.58 w=10 l=1

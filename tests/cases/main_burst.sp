@@ -1,16 +1,10 @@
-* 4 GHz burst through a linear 12.04 dB amplifier, as the main bench drives it.
-* Test case for rfmeas, written by the snare-band project (not taken from elsewhere).
-* The source EMF vsrc is the main bench's burst: 4 GHz, starts at 3.000 us, 0.5 ns
-* raised-cosine rise, flat from 3.0005 to 3.0045 us, 0.5 ns raised-cosine fall, ends
-* at 3.005 us; -20 dBm available from 50 ohm, so its peak is sqrt(8 x 50 x 10 uW)
-* = 63.2456 mV. The amplifier: 50 ohm input, a voltage gain of 8 behind 50 ohm into
-* the 50 ohm load, so vout = 8 (vsrc / 2) / 2 and the transducer gain is
-* 2 |vout| / |vsrc| = 4 (12.041 dB); 20 fF at input and output set ngspice's step
-* and take 0.0014 dB at 4 GHz. After the burst the output dies
-* within picoseconds, so ring_db sits at its floor, -150 dB. An iref column of
-* 120 uA (after a 1 us rise) gives iref_ua = 120.
-* Expected: gain_db = 12.04 (within 0.01), ring_db = -150, iref_ua = 120; the
-* fundamental of vsrc over 3.002-3.0045 us has a magnitude of 63.2456 mV.
+* snare-band rfmeas test case
+* ------------------------------------------------------------------------------
+* main_burst.sp: the main bench's burst through a 12.04 dB amplifier
+* ------------------------------------------------------------------------------
+* Expected: gain_db = 12.04, ring_db = -150 (the floor), iref_ua = 120; the
+* source's fundamental is 63.2456 mV. 20 fF at input and output set ngspice's step
+* and cost 0.0014 dB at 4 GHz.
 
 * Breakpoints every 1-2 ps from 2.999 us make ngspice's time steps fine and uneven
 * through the burst, as in the RF part of a real run; before it the steps are 0.2 ns.

@@ -1,10 +1,8 @@
-* Biased operating point: every current inside its design window.
-* Test case for rfmeas, written by the snare-band project (not taken from elsewhere).
-* Expected: iref_ua = 100, i1_ma = 6.5, i3_ma = 23.5; rfmeas sp accepts it.
-* Writes sp_op.dat as the sp bench does: the operating point's reference, driver
-* and power-stage currents, in uA, mA and mA, and the design copy ratios, by wrdata
-* (a dummy scale column first).
-* Three current sources stand for the chain's branches; 0 V sources measure them.
+* snare-band rfmeas test case
+* ------------------------------------------------------------------------------
+* op_biased.sp: biased operating point, as the sp bench writes it
+* ------------------------------------------------------------------------------
+* Expected: iref_ua = 100, i1_ma = 6.5, i3_ma = 23.5, all inside their windows.
 
 iref 0 a dc 100u
 vmref a 0 dc 0

@@ -1,11 +1,8 @@
-* Unbiased operating point: the reference left at zero.
-* Test case for rfmeas, written by the snare-band project (not taken from elsewhere).
-* A failed operating point that leaves the beta multiplier off: I_ref = 0.01 uA of
-* leakage, I1 = 0, I3 = 0. Expected: rfmeas sp refuses the run, naming all three.
-* Writes sp_op.dat as the sp bench does: the operating point's reference, driver
-* and power-stage currents, in uA, mA and mA, and the design copy ratios, by wrdata
-* (a dummy scale column first).
-* Three current sources stand for the chain's branches; 0 V sources measure them.
+* snare-band rfmeas test case
+* ------------------------------------------------------------------------------
+* op_unbiased.sp: operating point with the reference left at zero
+* ------------------------------------------------------------------------------
+* Expected: rfmeas sp refuses the run, naming all three currents.
 
 iref 0 a dc 10n
 vmref a 0 dc 0

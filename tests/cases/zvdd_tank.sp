@@ -1,8 +1,8 @@
-* Supply impedance case: a parallel RLC tank at the vdd node.
-* Test case for rfmeas, written by the snare-band project (not taken from elsewhere).
-* R = 10 ohm, L = 1 nH, C = 80 pF: |Z| peaks at R = 10 ohm at 0.563 GHz (Q = 2.8).
-* Writes sp_zvdd.dat as the sp bench does: v(vdd) for 1 A AC into the node,
-* log 0.1-20 GHz at 50 points a decade.
+* snare-band rfmeas test case
+* ------------------------------------------------------------------------------
+* zvdd_tank.sp: parallel RLC tank at the vdd node
+* ------------------------------------------------------------------------------
+* |Z| peaks at 10 ohm at 0.563 GHz.
 
 iz 0 vdd dc 0 ac 1
 rt vdd 0 10

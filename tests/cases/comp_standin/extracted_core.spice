@@ -1,6 +1,6 @@
-* comp bench stand-in: snare_core flattened as signoff's extraction names it (xdrv/s2 -> xdrv_s2).
-* Written by the snare-band project as a stand-in for testing benches/comp.py --extracted, not
-* the IP: made from cells.spice and ip/snare_core.spice, devices and values unchanged.
+* ------------------------------------------------------------------------------
+* extracted_core.spice: the stand-in's snare_core, flattened as extracted
+* ------------------------------------------------------------------------------
 .subckt snare_core vdd vss rfin fb g1 d2 d2r d3 dout doutr out iref_mon
 ixref_iref vdd vbn dc 100u
 xxref_xmna vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

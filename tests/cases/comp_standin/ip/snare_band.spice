@@ -1,6 +1,6 @@
-* comp bench stand-in: snare_band, the core and five Q = 10 inductors (the IP's ports).
-* Written by the snare-band project as a stand-in for testing benches/comp.py, not the IP.
-* L2 (xl2) feeds the driver and LD3 (xld3) the power stage: the bench reads their currents.
+* ------------------------------------------------------------------------------
+* snare_band.spice: the stand-in's top level, core and five inductors
+* ------------------------------------------------------------------------------
 .subckt snare_band vdd vss rfin rfout iref_mon
 xcore vdd vss rfin fb g1 d2 d2r d3 dout doutr out iref_mon snare_core
 xlg1 fb g1 ind_q10 l=0.5n

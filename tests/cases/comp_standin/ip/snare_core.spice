@@ -1,5 +1,6 @@
-* comp bench stand-in: snare_core, the five leaf cells and a supply bypass.
-* Written by the snare-band project as a stand-in for testing benches/comp.py, not the IP.
+* ------------------------------------------------------------------------------
+* snare_core.spice: the stand-in's core, five leaf cells and a bypass
+* ------------------------------------------------------------------------------
 .subckt snare_core vdd vss rfin fb g1 d2 d2r d3 dout doutr out iref_mon
 xref vdd vss vbp vbn bias_ref
 xmir vdd vss vbp vbn vg1 vg3 vcas iref_mon bias_mirror

@@ -29,11 +29,23 @@ rfin -CIN- fb -LG1*- g1 -[M1+M2]- d2 -L3*- d3 -CINT- g3 -[M3]- dout -COUT- out -
 ## Quick start
 
 ```
-make sim      # the main bench at tt: the whole circuit from zero supply amplifies a 4 GHz burst
-make layout   # build/gds/snare_core.gds from layout/snare_core.tcl (batch Magic)
-make test     # the pytest suite, then the layout and `signoff run` on each configuration
-make png      # doc/img/layout.png from the GDS ($PYTHON_EXE with the klayout module)
+make sim         # the main bench at tt: the whole circuit from zero supply amplifies a 4 GHz burst
+make layout      # build/gds/snare_core.gds from layout/snare_core.tcl (batch Magic)
+make test        # the pytest suite, then the layout and `signoff run` on each configuration
+make png         # doc/img/layout.png from the GDS ($PYTHON_EXE with the klayout module)
+make touchstone  # build/touchstone/snare_band_<corner>.s2p, the extracted two-port a corner
+make datasheet   # the datasheet's plots in doc/img (needs matplotlib)
 ```
+
+`make touchstone` runs the sp bench on the extracted core, with the five inductors and the
+supply lead, at the five corners, and writes each corner's two-port as a Touchstone file
+in `build/touchstone/` (0.1-20 GHz, reference 50 ohm). The file's comment lines name the
+corner and the simulation command, and `skrf.Network("build/touchstone/snare_band_tt.s2p")`
+loads it. A run without figures stops the target and leaves no set behind. `make datasheet`
+runs it and the startup bench at each corner, then `doc/plots.py` draws the S-parameters,
+group delay, mu, the start-up of I_ref and, from `results/compression_sweep.csv`, OP1dB and
+PAE into `doc/img/`, five corners a plot. The plots need matplotlib, which the tests and CI
+do not use: run `pip install matplotlib==3.11.2` first.
 
 `signoff` is a tool this project needs: it is on the machine's PATH (`signoff help`), and it
 is the project's sign-off. It builds nothing: `make test` builds the GDS from source first.
@@ -140,7 +152,8 @@ signoff/    snare_band.toml (kind models), snare_core.toml (kind analog), the lo
             snare_band.limits.toml, pending
 tests/      pytest suite; cases/ inputs the project writes itself; faults/ planted faults
 doc/        design_notes.rst (failures met, with cause and fix), design_review.rst (review
-            table), img/ (the layout picture, drawn by `make png`)
+            table), plots.py (the datasheet's plots), img/ (the layout picture, drawn by
+            `make png`, and the plots, drawn by `make datasheet`)
 ```
 
 Not built yet (all in `signoff/pending`): the Verilog-A model and its bench, the compression

@@ -1,3 +1,7 @@
+<!-- ----------------------------------------------------------------------------
+README.md: test inputs of the rfmeas and bench tests
+----------------------------------------------------------------------------- -->
+
 # Test cases
 
 Every file here was written by the snare-band project for its test suite (rfmeas and

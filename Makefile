@@ -97,10 +97,12 @@ startup: layout
 	done
 	@mv build/startup.part build/startup
 
-# The datasheet's plots in doc/img (committed); needs matplotlib, which the tests do not
+# The datasheet's plots in doc/img and its tables in doc/tables.rst (committed), from
+# the runs above, the sweep and the last `make test`; the plots need matplotlib
 datasheet: touchstone startup
 	$(PYTHON) doc/plots.py --touchstone build/touchstone --startup build/startup \
 		--compression $(COMPRESSION) --out doc/img
+	$(PYTHON) doc/tables.py --out doc/tables.rst
 
 clean:
 	rm -rf build

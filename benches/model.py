@@ -2,11 +2,7 @@
 # ------------------------------------------------------------------------------
 # model.py: block fits and the Verilog-A model
 # ------------------------------------------------------------------------------
-"""The model bench: block runs at the corner, the fit, then the model in ngspice.
-
-The whole extracted chain, which the fit never sees, gives the S21 that the model is
-held to; the schematic chain beside it shows the extraction's share.
-"""
+"""The model bench, and the model's sweep over the band."""
 
 import argparse
 import csv
@@ -31,7 +27,7 @@ SOURCE = ROOT / "model" / "snare_band.va"
 
 F0 = 4e9                       # Hz, the spot frequency
 R0 = 50.0                      # ohm
-BLOCK_TSTEP = 2.5e-12          # s, power-stage transients: 100 points a period
+BLOCK_TSTEP = 2.5e-12          # s, block transients: 100 points a period
 BLOCK_TSTOP = 8e-9             # s
 BLOCK_WINDOW = (4e-9, 8e-9)    # s, 16 whole periods; LD3 / R_D3 settle in 0.3 ns
 RFIN_DRIVE = np.geomspace(0.02, 1.2, 12)       # V peak EMF at rfin, linear to past saturation
@@ -141,9 +137,8 @@ class Bench:
                        f"vdd{k} vdd{k} 0 {self.vdd:g}"]
             vectors += [f"v(src{k})", f"v(in{k})", f"v(out{k})", f"i(vdd{k})"]
         fields = {"@OSDI@": str(OSDI), "@COPIES@": "\n".join(copies), "@VECTORS@": " ".join(vectors),
-                  "@STEP@": f"{MODEL_TSTEP:g}", "@STOP@": f"{MODEL_TSTOP:g}"}
-        text = ngspice.fill(DECKS / "model.sp", fields).replace("model_ac.dat", f"{name}_ac.dat")
-        ngspice.run(self.folder, name, text.replace("model_tran.dat", f"{name}_tran.dat"))
+                  "@STEP@": f"{MODEL_TSTEP:g}", "@STOP@": f"{MODEL_TSTOP:g}", "@NAME@": name}
+        ngspice.run(self.folder, name, ngspice.fill(DECKS / "model.sp", fields))
 
         ac = wrdata.read(self.folder / f"{name}_ac.dat", names=("frequency", "v(in0)", "v(out0)"))
         s21 = float(db20(2 * fit.at(ac["frequency"], ac["v(out0)"], f0)))

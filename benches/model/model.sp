@@ -17,9 +17,9 @@ set wr_singlescale
 set wr_vecnames
 
 ac lin 69 3.1e9 4.8e9
-wrdata model_ac.dat v(in0) v(out0)
+wrdata @NAME@_ac.dat v(in0) v(out0)
 
 tran @STEP@ @STOP@ 0 @STEP@
-wrdata model_tran.dat @VECTORS@
+wrdata @NAME@_tran.dat @VECTORS@
 .endc
 .end

@@ -287,3 +287,69 @@ last 4 ns) as the transistors' reference for compression.
     from 4.06 to 4.71 dBm at ss_hot and from 5.29 to 9.13 dBm at ff_hot: with less current
     the drain sits higher above the knee, and the gate drive swings the stage into class AB.
     The extracted chain with F2 at ss_cold agrees: comp gives -1.88 dB at 2 dBm out.
+
+7. Output match
+===============
+
+Runs: ``signoff sim signoff/snare_band.toml sp main comp`` at the five corners on the
+extracted core, each attempt in a scratch copy of the project, and ``signoff run`` whole on
+the third. The sizes were first chosen by scratch searches that re-ran the sp deck on the
+extraction with the off-core values, COUT and R_LD changed (Nelder-Mead, about 40
+evaluations each, most 4 GHz gain at ss_cold with S22 and S11 as penalties).
+
+37. **S22 missed -10 dB because M3 gives its drain too little real part at the slow
+    corners.** Before: S22 worst -7.27 dB (ss_cold), -8.16 dB at tt and -10.79 dB at
+    ff_hot. De-embedded from S22, the drain holds M3's output conductance, 7.4 to 9.3 mS at
+    ss_cold and 12.8 to 13.2 mS at ff_hot, with 0.41 to 0.47 pF. LD3 at 7 nH resonated that
+    capacitance near 2.8 GHz, below the band, so the output read 55 to 106 ohm with up to
+    -j52 ohm at ss_cold. A match within -10 dB needs at least 10.4 mS at the drain once its
+    capacitance is tuned out. Three attempts added a real part in three ways. The table
+    below gives S22 worst over the band at each corner, with comp at ss_cold, S21 least
+    (ss_hot) and mu least (ff_cold).
+
+    ============================================  ======  =======  ======  =======  ======  =====  =====  =====
+    attempt                                       tt      ss_cold  ss_hot  ff_cold  ff_hot  comp   S21    mu
+    ============================================  ======  =======  ======  =======  ======  =====  =====  =====
+    before (LD3 7 nH, LOUT 0.23 nH, COUT 4 pF)    -8.16   -7.27    -8.08   -8.95    -10.79  -0.64  15.23  1.008
+    1: LD3 3.3 nH                                 -12.28  -11.06   -12.30  -13.37   -16.62  -0.82  14.06  1.008
+    2: LD3 3.9 nH, LOUT 0.47 nH, COUT 7.2 pF      -12.87  -11.23   -12.23  -14.51   -16.86  -0.76  14.37  1.026
+    3: R_LD 371 ohm, LOUT 0.82 nH, COUT 7.2 pF    -14.08  -11.28   -12.17  -18.31   -21.94  -0.75  14.71  1.026
+    ============================================  ======  =======  ======  =======  ======  =====  =====  =====
+
+    Attempt 1 moves LD3's resonance into the band. R_D3's 23.7 ohm, in series with the
+    smaller LD3, then adds 2.3 to 5.0 mS, most at the bottom of the band, where it is least
+    needed. Attempt 2 keeps LD3 a little larger and lets LOUT act as the series arm of a
+    low-pass match on the drain's capacitance, with COUT grown so that the pair resonates
+    below the band. The larger COUT also lowers the output's high-pass corner, which lifts
+    mu at 0.1 GHz from 1.008 to 1.026 at ff_cold. Attempt 3 keeps LD3 at 7 nH and sets the
+    real part with R_LD, one res_high_po unit of 2.85 x 2.0 um across LD3 in the core. It
+    carries no DC because LD3 shorts it, and its 2.5 mS is flat over the band, so the same
+    S22 costs the least S21.
+
+    Cause of the limit: every conductance added at the drain takes signal current from M3,
+    and at ss_cold its class-A current of 15 mA is what holds the compression row. Attempts
+    2 and 3 and the searches around them lie on one line, about 0.4 dB of 4 GHz gain and
+    0.1 dB of compression at ss_cold for S22 = -11.2 dB there. Attempt 1, without LOUT,
+    lies 0.3 dB of gain below it. A lossless transformation alone (LOUT 0.8 nH with LD3 at
+    7 nH) kept the current but reached only -8.5 dB at ss_cold, because the drain's Q of
+    about 1.3 narrows it across the 43% band, and it raises the drain swing toward the
+    stress row. Fix: attempt 3. Every binding row stays met in ``signoff run`` (comp
+    -0.75 dB at ss_cold, stress 1.87 V at ff_cold, S11 -11.37 dB at ss_hot), and also with
+    every inductor at 0.01 ohm and at the top of its DC resistance range. Note that the
+    larger COUT gives the burst a slower low-frequency tail, so ring rose from -92 to
+    -67 dB at ss_cold. Of the corner crossings, ff_highrc_cold's stress rose from 1.99 to
+    2.03 V and ff_hot_lowv's comp from -2.31 to -2.54 dB, both rows already open.
+38. **The model after the output match.** With R_LD, COUT 7.2 pF and LOUT 0.82 nH the
+    output impedance at 4 GHz reads 65-107 ohm in series with 0.87-1.22 nH, and the power
+    stage's gain now falls over the band at three corners, so fp2 comes out at 15-31 GHz
+    there. In ``signoff run`` s21_err_db is 0.29-0.69 dB (ss_cold worst), the extraction's
+    share 0.34-0.74 dB, and OP1dB 3.51 dBm (ss_hot) to 9.17 dBm (ff_cold). F2 gives OP1dB
+    0.84 dBm at ss_cold (caught), 5.18 dBm at tt, 3.88 dBm at ss_hot, 5.40 dBm at ff_cold
+    and 8.22 dBm at ff_hot.
+39. **The corner crossings after the output match.** The three crossings that missed rows
+    were run again on the extracted core (scratch ``signoff run`` of a configuration with
+    those corners and the sign-off benches). The added load costs a little more where the
+    stages already sat at the knee: ss_lowrc_hot gives S21 10.03 dB, comp -4.14 dB, main
+    9.76 dB and stress 1.99 V (the R3 loop again without gain), ff_hot_lowv comp -2.54 dB
+    with S21 12.79 dB, and ff_highrc_cold stress 2.03 V. Mu stayed above 1.025, S22 under
+    -13.8 dB and ring under -64 dB. The cause and the mend are those of entry 23.

@@ -35,7 +35,7 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
      - bias_ref: MNA 10/3 um, MNB eight separate 10/3 um instances (K = 8), PMOS pair
        480/1.5 um, I_ref R_S = 0.22 V; separate instances, no ``m``
      - signoff run, rows iref_mc and s21_mc (30 samples)
-     - met, extracted: sigma/mean 0.0149 (limit 0.05); S21 at 4 GHz 16.97 dB in the worst
+     - met, extracted: sigma/mean 0.0146 (limit 0.05); S21 at 4 GHz 16.43 dB in the worst
        sample. Drawn with MNA at the centre of a 3 x 3 array of MNB, MPA/MPB interdigitated
    * - R2
      - At 1.62 V the ramp ends at the crossing, and a dead reference passes
@@ -45,20 +45,20 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
      - tests/test_startup.py, tests/test_cli.py; fault F1 on ref_start and main
      - tests pass; ref_start 0 us at all five corners (extracted); F1, planted in the
        schematic and the layout, caught at all five corners (settle 10-11.8 us, main gain
-       -0.8 to 3.8 dB)
+       -1.6 to 3.0 dB)
    * - R3
      - Constant-gm law leaves 9-13 mA in the class-A stage at ss_cold
      - serious
      - M3 sized for ss_cold: 96 fingers, I3 16.2 mA at ss_cold, 27.6 mA at tt
      - signoff run, row comp at five corners
-     - met, extracted: gain change at 2 dBm out -0.64 dB at ss_cold (the worst), I3
+     - met, extracted: gain change at 2 dBm out -0.75 dB at ss_cold (the worst), I3
        16.4 mA there
    * - R4
      - Uncascoded M3 at ff 1.98 V peaks at 2.3 V, beyond the model's 1.95 V
      - serious
      - R_D3 (23.7 ohm) drops I3 R_D3 below vdd, tracked by the R3 replica
      - signoff run, project row stress at five corners
-     - met, extracted: worst 1.83 V at ff_cold. Misses at the crossing ff MOS, high R,
+     - met, extracted: worst 1.87 V at ff_cold. Misses at the crossing ff MOS, high R,
        -40 C, 1.98 V (1.99 V, extracted; pending ``crossing_ff_highrc_cold``)
    * - R5
      - Diode replicas at L = 0.15 um copy I3 1.4-1.6x and I1 0.75-0.8x
@@ -66,13 +66,13 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
      - Stacked replicas at their devices' drain voltages (R1 under M2 at vcas; R3 fed
        through RF at M3's drain voltage, held by an amplifier)
      - signoff run, project rows i1_ratio and i3_ratio (+/-10% of design) at five corners
-     - met, extracted: I1/I_ref 0.984-0.999 of design, I3/I_ref 1.003-1.025
+     - met, extracted: I1/I_ref 0.984-0.999 of design, I3/I_ref 1.002-1.024
    * - R6
      - M3 at the driver's density puts the d3 pole at 1.1-2.0 GHz
      - serious
      - M3 at its own density (287 uA a finger at tt), CINT 3.3 pF, L2/L3 tuned
      - signoff run, rows s21, gd, mu at five corners
-     - met, extracted: S21 least 15.23 dB (ss_hot), gd 7.5 ps at most, mu 1.008 at least
+     - met, extracted: S21 least 14.71 dB (ss_hot), gd 10.8 ps at most, mu 1.026 at least
    * - R7
      - S-parameters can come from an unbiased chain
      - serious
@@ -85,7 +85,8 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
      - F2 as the R3 replica's feed resistor drawn as two units in series; F3 as a strapped
        mirror drain in the layout
      - [[fault]] entries at five corners
-     - caught at all five corners, extracted: F2 by i3_ratio (0.554-0.567); F3 by LVS
+     - caught at all five corners, extracted: F2 by i3_ratio (0.553-0.566), and at ss_cold
+       by op1db on the model (0.84 dBm); F3 by LVS
        (MPQ 90 um and MPL 150 um drawn where the schematic has 120 and 120)
    * - N1
      - S11 -8.90 dB at ff_cold, -9.05 dB at ff_hot; the R and C corner alone moved it 2.8 dB
@@ -95,15 +96,15 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
      - signoff run, row s11; decomposition rerun (scratch corners)
      - met on the schematic: worst -13.23 dB (ss_hot), target -11.5 dB; R and C corner alone
        -13.90/-14.19 dB, MOS corner alone -17.05/-15.65 dB. Extracted, after the inductor
-       retune (entries 26-27): worst -11.78 dB (ss_hot), -15.49 dB at tt
+       retune (entries 26-27): worst -11.37 dB (ss_hot), -16.05 dB at tt
    * - N2
      - Gain change -0.96 dB at ff_hot, M3's drain at 0.72 V
      - serious
      - Drain drop per finger cut, M3 at 96 fingers, R_D 121 ohm (entry 19), with the lead
        and the new inductor model in place
      - signoff run, rows comp and stress; comp prints core vdd, Vds of M2 and M3
-     - met: schematic -0.04 to -0.44 dB (target +/-0.5 dB); extracted -0.05 to -0.64 dB,
-       stress 1.83 V; M3's drain 0.90-1.40 V
+     - met: schematic -0.04 to -0.44 dB (target +/-0.5 dB); extracted -0.05 to -0.75 dB,
+       stress 1.87 V; M3's drain 0.90-1.40 V
    * - N3
      - The bias amplifier's loop has no stability row
      - serious
@@ -117,7 +118,7 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
      - The stated lead in sp, comp, startup, main and loop; the bypass split with RQ to
        damp the resonance (entry 16)
      - signoff run, rows mu, ring, s21, comp, main; sp prints zvdd_max_ohm
-     - met, extracted: mu 1.008 least (0.05 before the damping), ring -92.3 dB worst,
+     - met, extracted: mu 1.026 least (0.05 before the damping), ring -67.1 dB worst,
        supply impedance at most 9.4 ohm
    * - N5
      - I_ref trace alternates 2% every step in the main bench
@@ -144,8 +145,8 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
      - No circuit change; the inductor retune on the extracted core bounds mu above
        1 GHz at 1.25 (entry 27)
      - row mu at five corners, extracted; mu above 1 GHz from the same runs
-     - extracted: mu above 1 GHz 1.257 least (ff_cold, 7.3 GHz); S21 peaks out of band at
-       1.3 GHz, 21.7 dB at ff_cold against 18.7 dB in band
+     - extracted: mu above 1 GHz 1.57 least (ff_cold, 7.6 GHz); S21 peaks out of band at
+       1.3 GHz, 21.0 dB at ff_cold against 18.6 dB in band
    * - N9
      - F1 and F2 patch only the leaf schematics, which stop reaching the simulation once drawn
      - serious
@@ -161,17 +162,18 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
      - comp's operating point (core vdd, Vds of M2, M3); mu and ring at five corners;
        sp's supply impedance
      - extracted: core vdd 1.618-1.977 V; M2's Vds 0.34 V least (ff_hot); supply impedance
-       7.9-9.4 ohm; every row also met with all five inductors at 0.01 ohm and at the top of
-       their stated DC resistance range
+       7.7-9.4 ohm; every sp and comp row also met with all five inductors at 0.01 ohm
+       and at the top of their stated DC resistance range
    * - N11
      - F2 had no row it is sure to fail; a halved I3 crashed comp's window
      - serious
      - Project rows i1_ratio, i3_ratio; operating-point windows widened; the project row
        op1db (model.op1db_dbm >= 2 dBm at every corner) with a second F2 entry on it
      - F2_i3_ratio and F2_op1db at five corners
-     - caught, extracted: i3_ratio 0.557 (tt), 0.554 (ss_cold), 0.555 (ss_hot), 0.559
-       (ff_cold), 0.567 (ff_hot); I3 8.9-27.5 mA. Model: op1db 1.75 dBm at ss_cold (fails),
-       6.28 (tt), 4.71 (ss_hot), 6.77 (ff_cold), 9.13 dBm (ff_hot); design notes, entry 36
+     - caught, extracted: i3_ratio 0.556 (tt), 0.553 (ss_cold), 0.555 (ss_hot), 0.559
+       (ff_cold), 0.566 (ff_hot); I3 8.8-27.5 mA. Model: op1db 0.84 dBm at ss_cold (fails),
+       5.18 (tt), 3.88 (ss_hot), 5.40 (ff_cold), 8.22 dBm (ff_hot); design notes, entries
+       36 and 38
    * - N12
      - model_s21 has no fair reference once the core is flat
      - serious
@@ -179,5 +181,5 @@ was drawn, or from the scratch runs that doc/design_notes.rst names.
        model/wire_loads.spice, which only the model's decks include; the bench prints
        s21_sch_less_ext_db beside s21_err_db
      - the model bench at five corners (signoff run)
-     - met: s21_err_db 0.47-0.88 dB (ss_cold worst), of which the extraction's share is
-       0.53-0.93 dB; the model against the schematic chain within 0.05 dB (entry 35)
+     - met: s21_err_db 0.29-0.69 dB (ss_cold worst), of which the extraction's share is
+       0.34-0.74 dB; the model against the schematic chain within 0.05 dB (entries 35, 38)

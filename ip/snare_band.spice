@@ -17,6 +17,7 @@ xl2   vdd d2r ind_q10 l=2.26n rdc=0.2
 xl3   d2 d3 ind_q10 l=0.13n rdc=0.05
 * LD3 7 nH: the power stage's load; carries I3, so its rdc adds to R_D3's drop
 xld3  doutr dout ind_q10 l=7n rdc=0.3
-* LOUT 0.23 nH: series output match with COUT
-xlout out rfout ind_q10 l=0.23n rdc=0.05
+* LOUT 0.82 nH: with COUT, the series arm of the output match; it brings
+* dout's capacitive reactance back toward 50 ohm at the top of the band
+xlout out rfout ind_q10 l=0.82n rdc=0.05
 .ends snare_band

@@ -20,8 +20,8 @@ set rf_size(cf_length)            14.0
 set rf_size(cint_width)           20.0   ;# CINT unit, four make 3.2 pF
 set rf_size(cint_length)          20.0
 set rf_size(cint_units)           4
-set rf_size(cout_width)           22.4   ;# COUT unit, four make 4.0 pF
-set rf_size(cout_length)          22.4
+set rf_size(cout_width)           30.0   ;# COUT unit, four make 7.2 pF
+set rf_size(cout_length)          30.0
 set rf_size(cout_units)           4
 set rf_size(mim_contact_cover)    100    ;# percent of a MIM's width under via3
 set rf_size(rf_length)            1.07   ;# R_F 134 ohm
@@ -30,6 +30,7 @@ set rf_size(rgs_units)            3      ;# in parallel, 35 ohm
 set rf_size(rd_length)            0.85   ;# R_D 121 ohm
 set rf_size(rd3_length)           0.8    ;# R_D3 unit 118 ohm
 set rf_size(rd3_units)            5      ;# in parallel, 23.7 ohm, one row
+set rf_size(rld_length)           2.0    ;# R_LD 371 ohm across LD3, 2.85 um wide
 set rf_size(driver_feed_length)   10.0   ;# vg1 to g1i, 5.2 kohm
 set rf_size(stage_feed_length)    10.0   ;# vg3 to g3, 5.2 kohm
 
@@ -44,9 +45,9 @@ set rf_size(d2r_tab)              5.0    ;# I1 9.9 mA: 5 um met2, 102 via1, 60 v
 
 # ---- block -------------------------------------------------------------------
 # Draws CIN, C_F, R_F, R_GS, M1, M2, R_D and the driver's bias feed, CINT and
-# its feed, M3, R_D3, COUT, and the replicas M1u, M2u and M3u beside their RF
-# rows, into the edit cell with the lower-left corner at (x0, y0) um. Returns
-# NET -> {x y layer} for every outgoing net, plus width and height.
+# its feed, M3, R_D3, R_LD, COUT, and the replicas M1u, M2u and M3u beside
+# their RF rows, into the edit cell with the lower-left corner at (x0, y0) um.
+# Returns NET -> {x y layer} for every outgoing net, plus width and height.
 proc snare_rf {x0 y0} {
     global rf_size
     foreach key [array names rf_size] {
@@ -542,6 +543,7 @@ proc snare_rf {x0 y0} {
     set center [expr {($left + $right) / 2.0}]
     lappend upper_tabs doutr m3 [expr {$center - $riser / 2.0}] \
         [expr {$center + $riser / 2.0}] [expr {$doutr_top - 1.0}]
+    set doutr_tab_right [expr {$center + $riser / 2.0}]
     set height [expr {max($height, $doutr_top + 2.5)}]
 
     # dout: the drain plate and its riser right of R_D3
@@ -550,6 +552,28 @@ proc snare_rf {x0 y0} {
     apply $rect m3 $plate_left [expr {$m3_middle + 0.2}] \
         [expr {max($plate_right, $riser_right)}] $dout_high
     lappend upper_tabs dout m3 $riser_left $riser_right [expr {$dout_high - 1.0}]
+
+    # ---- R_LD across LD3, right of the dout riser ----------------------------
+    # One unit above the interstage feed: the lower head on dout, the upper
+    # head on doutr. Both heads leave on met2 under the dout riser and land on
+    # met3 by via2; R_LD carries only RF current, about 1 mA peak.
+    set rld_x [expr {$riser_right + 1.5}]
+    set rld_y [expr {$dout_high + 10.0}]
+    set rld [apply $bank sky130_fd_pr__res_high_po_2p85 $rld_length 1 1 $rld_x $rld_y]
+    lassign [lindex [dict get $rld heads] 0] dout_head doutr_head
+    foreach head [list $dout_head $doutr_head] {
+        lassign $head left bottom right top
+        apply $rect via1 [expr {$left + 0.03}] [expr {$bottom + 0.03}] \
+            [expr {$right - 0.03}] [expr {$top - 0.03}]
+    }
+    lassign $dout_head left bottom right top
+    apply $rect m2 [expr {$riser_left + 1.0}] $bottom $right $top
+    apply $rect via2 [expr {$riser_left + 1.2}] [expr {$bottom + 0.05}] \
+        [expr {$riser_right - 1.2}] [expr {$top - 0.05}]
+    lassign $doutr_head left bottom right top
+    apply $rect m2 [expr {$doutr_tab_right - 4.0}] $bottom $right $top
+    apply $rect via2 [expr {$doutr_tab_right - 3.8}] [expr {$bottom + 0.05}] \
+        [expr {$doutr_tab_right - 0.5}] [expr {$top - 0.05}]
 
     # Interstage feed xrb: g3 (bottom head) at M3's right join, vg3 (top
     # head); M3u beside it

@@ -91,9 +91,9 @@ row at each corner with the netlist it comes from, mismatch, start-up, stability
 and its fit, compression and PAE across the band, and the layout. Its tables come from the
 sign-off run (`doc/tables.rst`, generated). In short, on the extracted core every binding
 row is met at the five corners, the model agrees with the extracted transistors within
-0.88 dB at 4 GHz, and the stretch row PAE is met on the model (11.4% at tt). The stretch row
-S22 and three corner crossings beyond the sign-off corners are open and listed in
-`signoff/pending`.
+0.69 dB at 4 GHz, and both stretch rows are met: S22 -11.28 dB worst (ss_cold, extracted)
+and PAE at OP1dB 9.8% at tt (model). Three corner crossings beyond the sign-off corners are
+open and listed in `signoff/pending`.
 
 The planted faults are caught at all five corners: F1 (the start-up device's drain on vbn,
 in the schematic and the layout) by ref_start and main, F2 (the R3 replica's feed resistor

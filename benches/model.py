@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from rfmeas import MeasError, cli, fit, ngspice, oppoint, tran, wrdata  # noqa: E402
-from rfmeas.band import db20  # noqa: E402
+from rfmeas.band import db20, value_at  # noqa: E402
 
 # ---- the bench's numbers --------------------------------------------------------
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,8 +120,8 @@ class Bench:
         for kind in ("ext", "sch"):
             oppoint.check(op[f"iref_{kind}"][0] * 1e6, op[f"i1_{kind}"][0] * 1e3, op[f"i3_{kind}"][0] * 1e3)
         ac = wrdata.read(self.folder / "chains_ac.dat", names=("frequency", "v(pe2)", "v(ps2)"))
-        return (float(db20(2 * fit.at(ac["frequency"], ac["v(pe2)"], F0))),
-                float(db20(2 * fit.at(ac["frequency"], ac["v(ps2)"], F0))))
+        return (float(db20(2 * value_at(ac["frequency"], ac["v(pe2)"], F0))),
+                float(db20(2 * value_at(ac["frequency"], ac["v(ps2)"], F0))))
 
     def model(self, params, f0, name="model"):
         """Drive the model at f0 over MODEL_PAVAIL; (S21 at f0 in dB, compression figures)."""
@@ -141,7 +141,7 @@ class Bench:
         ngspice.run(self.folder, name, ngspice.fill(DECKS / "model.sp", fields))
 
         ac = wrdata.read(self.folder / f"{name}_ac.dat", names=("frequency", "v(in0)", "v(out0)"))
-        s21 = float(db20(2 * fit.at(ac["frequency"], ac["v(out0)"], f0)))
+        s21 = float(db20(2 * value_at(ac["frequency"], ac["v(out0)"], f0)))
         run = wrdata.read(self.folder / f"{name}_tran.dat", names=("time", *vectors), min_rows=2)
         t = run["time"]
         pout, pin, pdc = [], [], []

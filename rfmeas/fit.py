@@ -17,6 +17,7 @@ import math
 import numpy as np
 
 from rfmeas import tran, wrdata
+from rfmeas.band import value_at
 from rfmeas.errors import MeasError
 
 R0 = 50.0                    # ohm, source and load
@@ -69,7 +70,7 @@ def read_blocks(folder, levels, f0, window):
         if not np.iscomplexobj(vector):
             raise MeasError(f"block runs: {name} is real, not from an .ac run")
 
-    vin, d3, idd, power_out = [], [], [], []
+    vin, idd, power_out = [], [], []
     for k in range(levels):
         (rfin_k, d3_k), idd_k = read_run(path(DRIVER_TRAN.format(k)), ("v(rfin)", "v(d3)"), f0, window)
         (d3_power, out_k), _ = read_run(path(POWER_TRAN.format(k)), ("v(d3)", "v(rfout)"), f0, window)
@@ -77,7 +78,6 @@ def read_blocks(folder, levels, f0, window):
             raise MeasError(f"level {k}: the power stage's d3 ({abs(d3_power[0]):.4g} V) is not "
                             f"the driver's ({abs(d3_k[0]):.4g} V)")
         vin.append(abs(rfin_k[0]))
-        d3.append(abs(d3_k[0]))
         idd.append(idd_k)
         power_out.append(abs(out_k[0]))
     return {
@@ -88,16 +88,8 @@ def read_blocks(folder, levels, f0, window):
         "a1": driver["v(d3)"] / driver["v(rfin)"],
         "a2": power["v(rfout)"] / power["v(d3)"],
         "zout": R0 * out["v(rfout)"] / (1.0 - out["v(rfout)"]),
-        "vin": np.array(vin), "d3": np.array(d3), "idd": np.array(idd), "out": np.array(power_out),
+        "vin": np.array(vin), "idd": np.array(idd), "out": np.array(power_out),
     }
-
-
-def at(f, values, f0):
-    """The value at grid point f0 (within 1 Hz)."""
-    hit = np.flatnonzero(np.abs(np.asarray(f) - f0) <= 1.0)
-    if hit.size != 1:
-        raise MeasError(f"no grid point at {f0:.6g} Hz")
-    return values[hit[0]]
 
 
 # ---- input port and output admittance ---------------------------------------------
@@ -136,7 +128,7 @@ def pole_shape_db(f, fp, f0):
 
 def pole(f, gain, f0):
     """The pole that best fits |gain| over f, both normalised at f0, in dB (least squares)."""
-    target = 20.0 * np.log10(np.abs(gain) / abs(at(f, gain, f0)))
+    target = 20.0 * np.log10(np.abs(gain) / abs(value_at(f, gain, f0)))
     grid = np.geomspace(*POLE_RANGE, 400)
     cost = [np.sum((pole_shape_db(f, fp, f0) - target) ** 2) for fp in grid]
     k = int(np.argmin(cost))
@@ -208,13 +200,13 @@ def supply_slope(out_current, idd):
 def parameters(blocks, f0):
     """The model's instance parameters from read_blocks' arrays."""
     f = blocks["f"]
-    rin, lin, cin = input_port(at(f, blocks["zin"], f0), f0)
-    rout, lout, cout = output_port(at(f, blocks["zout"], f0), f0)
+    rin, lin, cin = input_port(value_at(f, blocks["zin"], f0), f0)
+    rout, lout, cout = output_port(value_at(f, blocks["zout"], f0), f0)
     load = 1.0 / R0 + output_admittance(f, rout, lout, cout)
     g2 = blocks["a2"] * load                                      # stage 2 as a transconductance
     fp1 = pole(f, blocks["a1"], f0)
     fp2 = pole(f, g2, f0)
-    gm = abs(at(f, blocks["a1"], f0)) * abs(at(f, g2, f0)) * pole_factor(f0, fp1) * pole_factor(f0, fp2)
+    gm = abs(value_at(f, blocks["a1"], f0)) * abs(value_at(f, g2, f0)) * pole_factor(f0, fp1) * pole_factor(f0, fp2)
 
     # the two stages' AM-AM in cascade, as the output current's fundamental
     load0 = abs(1.0 / R0 + output_admittance(f0, rout, lout, cout))

@@ -89,11 +89,12 @@ checks as not applicable for the same reason (`models.no_liberty` in the locked 
 and the five off-core inductors with their DC resistance ranges), the operating point, every
 row at each corner with the netlist it comes from, mismatch, start-up, stability, the model
 and its fit, compression and PAE across the band, and the layout. Its tables come from the
-sign-off run (`doc/tables.rst`, generated). In short, on the extracted core every binding
-row is met at the five corners, the model agrees with the extracted transistors within
-0.69 dB at 4 GHz, and both stretch rows are met: S22 -11.28 dB worst (ss_cold, extracted)
-and PAE at OP1dB 9.8% at tt (model). Three corner crossings beyond the sign-off corners are
-open and listed in `signoff/pending`.
+sign-off run (`doc/tables.rst`, generated). In short, in that run (`make test`) every
+binding row is met on the extracted core at the five corners, the model's S21 at 4 GHz
+agrees with the extracted transistors' within 0.69 dB, and both stretch rows are met: S22
+-11.28 dB worst (ss_cold, extracted) and PAE at OP1dB 9.8% at tt (model). Three corner
+crossings beyond the sign-off corners miss rows in a scratch run on the extracted core and
+are listed in `signoff/pending`.
 
 The planted faults are caught at all five corners: F1 (the start-up device's drain on vbn,
 in the schematic and the layout) by ref_start and main, F2 (the R3 replica's feed resistor

@@ -5,7 +5,7 @@
 * LG1, so the input sees the gate branch in parallel with Z_F / (1 - A_v).
 * res_high_po w = 5.73: R = 73 ohm + 56.6 ohm/um x l at tt.
 
-.subckt driver vdd vss rfin fb g1 vg1 vcas d2 d2r d3
+.subckt driver vdd vss rfin fb g1 vg1 vcas d2 d3
 
 * ---- input DC block ----------------------------------------------------------
 * CIN 7.3 pF: -j5.5 ohm at 4 GHz, so the MIM corner barely moves the match;
@@ -16,7 +16,7 @@ xcin  fb rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 * R_F 134 ohm: R_in = (R_F + R_L) / (1 + gm1 R_L) near 50 ohm
 xrf   d3 fbr vss sky130_fd_pr__res_high_po w=5.73 l=1.07
 * C_F 0.40 pF: DC block; with R_F it rolls the feedback off below the band
-xcf   fbr fb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcf   fbr fb sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
 * ---- gate damping and bias feed ----------------------------------------------
 * R_GS 35 ohm: damps the LG1-Cgs1 resonance near 8 GHz; l = 0.55 um is the
@@ -32,7 +32,7 @@ xm1   s2 g1i vss vss sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=74 ad=21.46 as=22.0
 xm2   d2 vcas s2 vss sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=74 ad=21.46 as=22.04 pd=169.46 ps=174.04
 
 * ---- load --------------------------------------------------------------------
-* R_D 121 ohm, shunt-peaked by the off-core L2; I1 R_D = 0.71 V at tt leaves M2
-* 0.37 V of Vds at ff_hot
-xrd   d2 d2r vss sky130_fd_pr__res_high_po w=5.73 l=0.85
+* R_D 121 ohm from d2 to vdd, beside the off-core L2 that carries I1, so no DC
+* drops across it; with L2 and d2's capacitance it is a tank near the band centre
+xrd   d2 vdd vss sky130_fd_pr__res_high_po w=5.73 l=0.85
 .ends driver

@@ -3,14 +3,14 @@
 * ------------------------------------------------------------------------------
 * The leaf blocks are defined in their own files and supplied by signoff.
 
-.subckt snare_core vdd vss rfin fb g1 d2 d2r d3 dout doutr out iref_mon
+.subckt snare_core vdd vss rfin fb g1 d2 d3 dout out iref_mon
 
 * ---- blocks ------------------------------------------------------------------
 xref vdd vss vbp vbn bias_ref
-xmir vdd vss vbp vbn vg1 vg3 vcas iref_mon bias_mirror
-xdrv vdd vss rfin fb g1 vg1 vcas d2 d2r d3 driver
+xmir vdd vss vbp vbn vg1 vg3 vcas vcas3 iref_mon bias_mirror
+xdrv vdd vss rfin fb g1 vg1 vcas d2 d3 driver
 xis vss d3 g3 vg3 interstage
-xps vdd vss g3 dout doutr out power_stage
+xps vdd vss g3 vcas3 dout out power_stage
 
 * ---- supply bypass -----------------------------------------------------------
 * 80 pF, a quarter straight on vdd and the rest behind RQ: 10 ohm, the lead's
@@ -24,4 +24,5 @@ xrq   vdd vddq vss sky130_fd_pr__res_high_po w=5.73 l=0.55 m=10
 xcbg1 vg1  vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
 xcbg3 vg3  vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
 xcbc  vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
+xcbc3 vcas3 vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4
 .ends snare_core

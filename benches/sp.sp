@@ -8,9 +8,9 @@
 .include benches/supply_lead.spice
 
 * ---- design copy ratios of bias_mirror ---------------------------------------
-* I1 = 74 fingers x 1.25 I_ref, I3 = 256 fingers x 1.5 I_ref
+* I1 = 74 fingers x 1.25 I_ref, I3 = 256 fingers x 1.75 I_ref
 .csparam r1_ratio = 92.5
-.csparam r3_ratio = 384
+.csparam r3_ratio = 448
 
 * ---- supply, through the stated lead -----------------------------------------
 vdd   supply 0 {vdd}

@@ -2,7 +2,7 @@
 * bias_mirror.spice: bias copies into stacked replicas and cascode lines
 * ------------------------------------------------------------------------------
 * A unit is one 2/0.15 um finger of the RF device: I1 = 74 x 1.25 I_ref and
-* I3 = 256 x 1.5 I_ref, 5.9 mA and 24.6 mA at tt. Each replica's cascode gate
+* I3 = 256 x 1.75 I_ref, 5.9 mA and 28.7 mA at tt. Each replica's cascode gate
 * (vcasr, vcas3r) comes from a branch of its own, equal to the RF line's.
 
 .subckt bias_mirror vdd vss vbp vbn vg1 vg3 vcas vcas3 iref_mon
@@ -34,18 +34,21 @@ xm2u  vg1 vcasr m1d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xm1u  m1d vg1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- R3: power-stage replica -------------------------------------------------
-* MP3: one and a half units, cascoded by MC3, into the stack's top
-xmp3  p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=1.5 nf=48 ad=104.4 as=108.75 pd=734.88 ps=765.46
-xmc3  vg3 vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+* MP3: 1.75 units, cascoded by MC3, into the stack's top; 1.75 rather than
+* 1.5 keeps the gain change at 2 dBm out within 0.5 dB at ss_cold
+xmp3  p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=840 l=1.5 nf=56 ad=121.8 as=126.15 pd=857.36 ps=887.94
+xmc3  vg3 vbpc p3 vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 * stacked replica: M4u under vcas3r holds M3u at M3's Vds (Vs4), vg3 on top
 xm4u  vg3 vcas3r m3d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3u  m3d vg3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- vcas3r and vcas3: the power stage's cascode gates -----------------------
-* Each branch: a copy of 1.5 I_ref into a unit diode MG at M4's density, whose
-* source sits on a divider from vdd, so vcas3 = Vgs4 + Vs4 with
-* Vs4 = vdd RG / (RV + RG) + 1.5 I_ref (RV // RG): about 0.45 V at 1.62 V and
-* 0.6 V at 1.98 V. Vs4 rises with vdd because M4's peak Vds is vdd + swing - Vs4.
+* Each branch: a copy of 1.5 I_ref into a unit diode MG near M4's density,
+* whose source sits on a divider from vdd, so vcas3 = Vgs4 + Vs4 with
+* Vs4 = 0.28 vdd + 1.5 I_ref (RV // RG): 0.41-0.50 V at 1.62 V, 0.62-0.67 V
+* at 1.98 V. Vs4 rises with vdd because M4's peak Vds is vdd + swing - Vs4,
+* and stays under vg3 less M4u's knee so that the replica stack holds.
+* RV 3.4 kohm, RG 1.34 kohm
 xmpg  vcas3r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=1.5 nf=48 ad=104.4 as=108.75 pd=734.88 ps=765.46
 xmg   vcas3r vcas3r s4r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrv   vdd s4r vss sky130_fd_pr__res_high_po w=1.41 l=13.5

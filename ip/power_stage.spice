@@ -8,7 +8,7 @@
 .subckt power_stage vdd vss g3 vcas3 dout out
 
 * ---- power devices -------------------------------------------------------------
-* M3: 256 fingers of 2/0.15 um, 96 uA a finger at tt (24.6 mA), near M1's
+* M3: 256 fingers of 2/0.15 um, 112 uA a finger at tt (28.7 mA), near M1's
 * density so that Vgs and gm follow the constant-gm bias at the hot, slow
 * crossing; sized for class A at ss_cold (0.58x); fingers equal to R3's unit
 xm3   c3 g3 vss vss sky130_fd_pr__nfet_01v8 w=512 l=0.15 nf=256 ad=74.24 as=74.82 pd=586.24 ps=590.82
@@ -22,7 +22,14 @@ xm4   dout vcas3 c3 vss sky130_fd_pr__nfet_01v8 w=512 l=0.15 nf=256 ad=74.24 as=
 xrld  dout vdd vss sky130_fd_pr__res_high_po w=5.73 l=2.42 m=2
 
 * ---- output DC block -----------------------------------------------------------
-* COUT 7.2 pF, four 30 x 30 um units: series-resonant with LOUT near 2 GHz;
+* COUT 9.1 pF, five 30 x 30 um units: series-resonant with LOUT near 2.5 GHz,
+* so in band the pair is a net inductance that brings dout toward 50 ohm;
 * bottom plate on dout
-xcout out dout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+xcout out dout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+
+* ---- output shunt --------------------------------------------------------------
+* R_SH 1.6 kohm from out to vss: LD3 shorts dout below the band, so without it
+* the output is a lossless reactance there and mu falls to 1.006 at 0.1 GHz;
+* it costs 0.3 dB in band
+xrsh  out vss vss sky130_fd_pr__res_high_po w=1.41 l=5.704
 .ends power_stage

@@ -29,7 +29,8 @@ F0 = 4e9                       # Hz, the spot frequency
 R0 = 50.0                      # ohm
 BLOCK_TSTEP = 2.5e-12          # s, block transients: 100 points a period
 BLOCK_TSTOP = 8e-9             # s
-BLOCK_WINDOW = (4e-9, 8e-9)    # s, 16 whole periods; LD3 / R_D3 settle in 0.3 ns
+BLOCK_WINDOW = (4e-9, 8e-9)    # s, 16 whole periods; L2 and LD3 settle in 0.1 ns
+BLOCK_AC = "ac lin 200 0.1e9 20e9"  # 0.1 GHz steps, 4 GHz on the grid, the roll-off in view
 RFIN_DRIVE = np.geomspace(0.02, 1.2, 12)       # V peak EMF at rfin, linear to past saturation
 MODEL_PAVAIL = np.arange(-20.0, 20.5, 1.0)     # dBm available at the model's input
 MODEL_TSTEP = 2e-12            # s
@@ -39,12 +40,12 @@ SWEEP = np.round(np.arange(3.1, 4.85, 0.1), 1) * 1e9  # Hz, the sweep's carriers
 OP1DB_MIN = 2.0                # dBm, the op1db row, marked in the sweep table
 
 FIGURES = ("s21_err_db", "s21_sch_less_ext_db", "s21_model_db", "s21_ext_db",
-           "op1db_dbm", "psat_dbm", "pae_p1db_pct")
+           "fp1_ghz", "fp2_ghz", "op1db_dbm", "psat_dbm", "pae_p1db_pct")
 
 # ---- cells of the project's own -------------------------------------------------
 LEAVES = ("bias_ref", "bias_mirror", "driver", "interstage", "power_stage")
 INDUCTORS = ("xlg1", "xl2", "xl3", "xld3", "xlout")
-BIAS_BYPASS = ("xcbg1", "xcbg3", "xcbc")
+BIAS_BYPASS = ("xcbg1", "xcbg3", "xcbc", "xcbc3")
 
 
 def element_lines(path, names):
@@ -76,7 +77,7 @@ class Bench:
         inductors = element_lines(ROOT / "ip" / "snare_band.spice", INDUCTORS)
         bypass = element_lines(ROOT / "ip" / "snare_core.spice", BIAS_BYPASS)
         self.fields = {
-            "@HEADER@": str(header), "@NETLIST@": str(netlist), "@ROOT@": str(ROOT),
+            "@HEADER@": str(header), "@NETLIST@": str(netlist), "@ROOT@": str(ROOT), "@AC@": BLOCK_AC,
             "@BYPASS@": "\n".join(bypass.values()),
             **{f"@{name.upper()}@": line for name, line in inductors.items()},
         }
@@ -217,6 +218,8 @@ def measure(args):
         "s21_sch_less_ext_db": s21_sch - s21_ext,
         "s21_model_db": s21_model,
         "s21_ext_db": s21_ext,
+        "fp1_ghz": params["fp1"] / 1e9,
+        "fp2_ghz": params["fp2"] / 1e9,
         "op1db_dbm": op1db,
         "psat_dbm": psat,
         "pae_p1db_pct": pae,

@@ -10,6 +10,9 @@ The model's small-signal chain at frequency f, with s = j 2 pi f:
     v_out = i_out / (1 / R_L + 1 / (rout + s lout) + s cout)
 
 and i_out passes through Rapp's AM-AM, x / (1 + |x / isat|^(2p))^(1 / (2p)).
+Each pole is fitted to its stage's gain from the band's low edge through the first
+ROLL_OFF_DB of its roll-off above f0. A searched parameter that ends at a bound of
+its search is not identified, and the fit refuses it.
 """
 
 import math
@@ -17,13 +20,15 @@ import math
 import numpy as np
 
 from rfmeas import tran, wrdata
-from rfmeas.band import value_at
+from rfmeas.band import BAND_LO, F_TOL, value_at
 from rfmeas.errors import MeasError
 
 R0 = 50.0                    # ohm, source and load
 CIN_BLOCK = 1e-9             # F, series C of an inductive input: -j0.04 ohm at 4 GHz
-POLE_RANGE = (0.5e9, 1e12)   # Hz, a pole beyond the top is no pole in the band
+POLE_RANGE = (0.5e9, 1e12)   # Hz, searched
+ROLL_OFF_DB = 6.0            # dB under the gain at f0, where a pole's fit stops
 RAPP_P_RANGE = (0.3, 20.0)   # Rapp smoothness searched
+BOUND_TOL = 0.01             # a result within 1% of a search bound sits at it
 THETA = (np.arange(256) + 0.5) * np.pi / 256  # midpoints over half a period
 
 # ---- block files ------------------------------------------------------------------
@@ -121,22 +126,52 @@ def output_admittance(f, rout, lout, cout):
 
 
 # ---- poles --------------------------------------------------------------------------
+def inside(name, value, bounds):
+    """value, or MeasError if it sits at a bound of its search."""
+    lo, hi = bounds
+    if not lo * (1 + BOUND_TOL) < value < hi / (1 + BOUND_TOL):
+        raise MeasError(f"{name} = {value:.4g} sits at the fit's bound ({lo:.4g} to {hi:.4g}): not identified")
+    return value
+
+
 def pole_shape_db(f, fp, f0):
     """20 log10 |H(f) / H(f0)| of one real pole at fp."""
     return -10.0 * np.log10((1.0 + (f / fp) ** 2) / (1.0 + (f0 / fp) ** 2))
 
 
+def roll_off_span(f, gain, f0):
+    """Mask of f from the band's low edge to where |gain| is ROLL_OFF_DB under its value at f0.
+
+    A single real pole follows the first few dB of a stage's roll-off; further up the
+    driver falls at third order (the LG1-Cgs1 resonance), which would pull its pole
+    into the band.
+    """
+    f = np.asarray(f, dtype=float)
+    drop = 20.0 * np.log10(np.abs(gain) / abs(value_at(f, gain, f0)))
+    past = np.flatnonzero((f > f0) & (drop <= -ROLL_OFF_DB))
+    if past.size == 0:
+        fall = max(0.0, -drop[f > f0].min())
+        raise MeasError(f"the gain falls only {fall:.2f} dB from {f0 / 1e9:g} GHz "
+                        f"to {f.max() / 1e9:g} GHz: no {ROLL_OFF_DB:g} dB of roll-off to fit a pole to")
+    return (f >= BAND_LO - F_TOL) & (f <= f[past].min() + F_TOL)
+
+
 def pole(f, gain, f0):
-    """The pole that best fits |gain| over f, both normalised at f0, in dB (least squares)."""
-    target = 20.0 * np.log10(np.abs(gain) / abs(value_at(f, gain, f0)))
+    """The pole that best fits |gain| over its roll-off span, normalised at f0, in dB."""
+    span = roll_off_span(f, gain, f0)
+    f = np.asarray(f, dtype=float)[span]
+    target = 20.0 * np.log10(np.abs(gain[span]) / abs(value_at(f, gain[span], f0)))
+
+    def cost(fp):
+        return np.sum((pole_shape_db(f, fp, f0) - target) ** 2)
+
     grid = np.geomspace(*POLE_RANGE, 400)
-    cost = [np.sum((pole_shape_db(f, fp, f0) - target) ** 2) for fp in grid]
-    k = int(np.argmin(cost))
+    k = int(np.argmin([cost(fp) for fp in grid]))
     lo, hi = grid[max(k - 1, 0)], grid[min(k + 1, grid.size - 1)]
     for _ in range(60):  # golden section on log fp around the best grid point
         a = lo * (hi / lo) ** 0.382
         b = lo * (hi / lo) ** 0.618
-        if np.sum((pole_shape_db(f, a, f0) - target) ** 2) < np.sum((pole_shape_db(f, b, f0) - target) ** 2):
+        if cost(a) < cost(b):
             hi = b
         else:
             lo = a
@@ -181,12 +216,12 @@ def fit_rapp(linear, measured):
     for _ in range(40):  # pattern search in log steps, halving, p held in its range
         moved = False
         for di, dp in ((step_i, 1), (1 / step_i, 1), (1, step_p), (1, 1 / step_p)):
-            inside = RAPP_P_RANGE[0] <= p * dp <= RAPP_P_RANGE[1]
-            if inside and cost(isat * di, p * dp) < cost(isat, p):
+            within = RAPP_P_RANGE[0] <= p * dp <= RAPP_P_RANGE[1]
+            if within and cost(isat * di, p * dp) < cost(isat, p):
                 isat, p, moved = isat * di, p * dp, True
         if not moved:
             step_i, step_p = math.sqrt(step_i), math.sqrt(step_p)
-    return float(isat), float(p)
+    return float(isat), float(inside("p", p, RAPP_P_RANGE))
 
 
 def supply_slope(out_current, idd):
@@ -204,8 +239,8 @@ def parameters(blocks, f0):
     rout, lout, cout = output_port(value_at(f, blocks["zout"], f0), f0)
     load = 1.0 / R0 + output_admittance(f, rout, lout, cout)
     g2 = blocks["a2"] * load                                      # stage 2 as a transconductance
-    fp1 = pole(f, blocks["a1"], f0)
-    fp2 = pole(f, g2, f0)
+    fp1 = inside("fp1", pole(f, blocks["a1"], f0), POLE_RANGE)
+    fp2 = inside("fp2", pole(f, g2, f0), POLE_RANGE)
     gm = abs(value_at(f, blocks["a1"], f0)) * abs(value_at(f, g2, f0)) * pole_factor(f0, fp1) * pole_factor(f0, fp2)
 
     # the two stages' AM-AM in cascade, as the output current's fundamental

@@ -16,9 +16,10 @@ F0 = 4e9
 WINDOW = (4e-9, 8e-9)
 
 # ---- known parameters --------------------------------------------------------------
-KNOWN = {"rin": 47.0, "cin": 6e-12, "a1": 3.0, "fp1": 7e9, "g2": 0.09, "fp2": 9e9,
+KNOWN = {"rin": 47.0, "cin": 6e-12, "a1": 3.0, "fp1": 7e9, "g2": 0.09, "fp2": 8e9,
          "rout": 90.0, "cout": 0.2e-12, "isat": 0.03, "p": 1.8, "iq": 0.035, "k": -0.2}
 VIN = np.geomspace(0.01, 0.6, 12)   # V at rfin
+FREQ = np.linspace(0.1e9, 20e9, 200)  # Hz, the block runs' grid
 
 # Tolerances stated for the fit: exact forms within 0.1%, searched ones as below.
 TOL_EXACT = 1e-3
@@ -49,32 +50,32 @@ def sine_run(path, names, amplitudes, supply):
     write(path, ("time", *names, "i(vdd)"), columns)
 
 
-def synthesise(folder):
-    """The block files of a chain built from KNOWN."""
-    f = np.linspace(3.1e9, 4.8e9, 69)
+def synthesise(folder, known=KNOWN):
+    """The block files of a chain built from known."""
+    f = FREQ
     s = 2j * np.pi * f
-    zin = KNOWN["rin"] + 1 / (s * KNOWN["cin"])
+    zin = known["rin"] + 1 / (s * known["cin"])
     vin = zin / (zin + 50)
-    a1 = KNOWN["a1"] / (1 + s / (2 * np.pi * KNOWN["fp1"]))
-    load = 1 / 50 + 1 / KNOWN["rout"] + s * KNOWN["cout"]
-    a2 = KNOWN["g2"] / (1 + s / (2 * np.pi * KNOWN["fp2"])) / load
-    zout = 1 / (1 / KNOWN["rout"] + s * KNOWN["cout"])
+    a1 = known["a1"] / (1 + s / (2 * np.pi * known["fp1"]))
+    load = 1 / 50 + 1 / known["rout"] + s * known["cout"]
+    a2 = known["g2"] / (1 + s / (2 * np.pi * known["fp2"])) / load
+    zout = 1 / (1 / known["rout"] + s * known["cout"])
     write(folder / fit.DRIVER_OP, ("index", "iq", "iref", "i1", "i3"),
-          [np.zeros(1), *(np.full(1, v) for v in (KNOWN["iq"], 64e-6, 6e-3, 28e-3))])
+          [np.zeros(1), *(np.full(1, v) for v in (known["iq"], 64e-6, 6e-3, 28e-3))])
     write(folder / fit.DRIVER_AC, ("frequency", "v(rfin)", "v(d3)"), [f, vin, a1 * vin])
     write(folder / fit.POWER_AC, ("frequency", "v(d3)", "v(rfout)"), [f, np.ones(f.size) + 0j, a2])
     write(folder / fit.POWER_OUT, ("frequency", "v(rfout)"), [f, zout / (zout + 50)])
 
     w0 = 2j * np.pi * F0
-    a1_0 = abs(KNOWN["a1"] / (1 + w0 / (2 * np.pi * KNOWN["fp1"])))
-    g2_0 = abs(KNOWN["g2"] / (1 + w0 / (2 * np.pi * KNOWN["fp2"])))
-    load0 = abs(1 / 50 + 1 / KNOWN["rout"] + w0 * KNOWN["cout"])
-    out_current = fit.rapp_fundamental(g2_0 * a1_0 * VIN, KNOWN["isat"], KNOWN["p"])
+    a1_0 = abs(known["a1"] / (1 + w0 / (2 * np.pi * known["fp1"])))
+    g2_0 = abs(known["g2"] / (1 + w0 / (2 * np.pi * known["fp2"])))
+    load0 = abs(1 / 50 + 1 / known["rout"] + w0 * known["cout"])
+    out_current = fit.rapp_fundamental(g2_0 * a1_0 * VIN, known["isat"], known["p"])
     for k, v in enumerate(VIN):
-        supply = KNOWN["iq"] + KNOWN["k"] * 2 / math.pi * out_current[k]
+        supply = known["iq"] + known["k"] * 2 / math.pi * out_current[k]
         sine_run(folder / fit.DRIVER_TRAN.format(k), ("v(rfin)", "v(d3)"), (v, a1_0 * v), supply)
         sine_run(folder / fit.POWER_TRAN.format(k), ("v(d3)", "v(rfout)"),
-                 (a1_0 * v, out_current[k] / load0), KNOWN["iq"])
+                 (a1_0 * v, out_current[k] / load0), known["iq"])
 
 
 @pytest.fixture
@@ -118,9 +119,13 @@ def test_inductive_output_takes_series_l():
     assert 1 / fit.output_admittance(F0, rout, lout, cout) == pytest.approx(100 + 25j, rel=1e-12)
 
 
-def test_flat_stage_has_no_pole_in_band():
-    f = np.linspace(3.1e9, 4.8e9, 69)
-    assert fit.pole(f, np.full(f.size, 2.0), F0) >= 0.9 * fit.POLE_RANGE[1]
+def test_pole_fit_stops_after_the_first_roll_off():
+    gain = 1 / (1 + 1j * FREQ / 6e9) ** 3
+    span = fit.roll_off_span(FREQ, gain, F0)
+    top = FREQ[span].max()
+    assert FREQ[span].min() == pytest.approx(3.1e9)
+    drop = 20 * np.log10(np.abs(gain) / abs(gain[np.argmin(abs(FREQ - F0))]))
+    assert drop[FREQ == top][0] <= -fit.ROLL_OFF_DB < drop[FREQ < top][-1]
 
 
 def test_compression_point_is_interpolated():
@@ -134,6 +139,23 @@ def test_compression_point_is_interpolated():
 
 
 # ---- refusals -------------------------------------------------------------------------
+def test_flat_stage_has_no_pole_to_fit():
+    with pytest.raises(MeasError, match="no 6 dB of roll-off"):
+        fit.pole(FREQ, np.full(FREQ.size, 2.0 + 0j), F0)
+
+
+def test_pole_at_the_search_bound_fails(tmp_path):
+    synthesise(tmp_path, {**KNOWN, "fp1": 0.2e9})
+    with pytest.raises(MeasError, match="fp1 = .* sits at the fit's bound"):
+        fitted(tmp_path)
+
+
+def test_hard_limiter_puts_rapp_p_at_its_bound():
+    linear = np.geomspace(0.001, 0.1, 12)
+    with pytest.raises(MeasError, match="p = .* sits at the fit's bound"):
+        fit.fit_rapp(linear, np.minimum(linear, 0.02))
+
+
 def test_garbled_block_file_fails(blocks):
     shutil.copy(CASES / "bad_garbled.dat", blocks / fit.POWER_AC)
     with pytest.raises(MeasError, match="garbled"):

@@ -12,8 +12,9 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 OSDI    := build/model/snare_band.osdi
 RUNS    := build/signoff/snare_band.sim
 COMPRESSION ?= results/compression_sweep.csv
+CROSSINGS_RUN := signoff run crossings/crossings.toml --only spec
 
-.PHONY: sim test pytest signoff lock layout model sweep touchstone startup datasheet png clean
+.PHONY: sim test pytest signoff lock layout model sweep touchstone startup datasheet readme crossings png clean
 
 # The main bench at the typical corner: the whole circuit from zero supply, a 4 GHz burst.
 sim: layout
@@ -102,7 +103,22 @@ startup: layout
 datasheet: touchstone startup
 	$(PYTHON) doc/plots.py --touchstone build/touchstone --startup build/startup \
 		--compression $(COMPRESSION) --out doc/img
-	$(PYTHON) doc/tables.py --out doc/tables.rst
+	$(PYTHON) doc/tables.py --out doc/tables.rst --readme README.md
+
+# The README's table of results (committed), from the last `make test`
+readme:
+	$(PYTHON) doc/tables.py --readme README.md
+
+# ---- corner crossings: every row at ten corners, outside CI -----------------
+# crossings/crossings.toml adds the five crossings to the sign-off corners. signoff
+# exits 1 when a row misses, and the misses are what the table records: only an
+# exit above 1 stops here. Each run empties its folder first, so the table is read
+# from this run alone.
+crossings: layout model
+	@status=0; $(CROSSINGS_RUN) || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "make crossings: signoff exited with $$status"; exit 1; fi
+	$(PYTHON) doc/crossings.py --config crossings/crossings.toml \
+		--values build/signoff/crossings/spec/values.csv --command "$(CROSSINGS_RUN)" --out results/crossings.csv
 
 clean:
 	rm -rf build

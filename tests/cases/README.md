@@ -38,3 +38,12 @@ search, refusals and node names, not the IP; each file's header says so.
 `tests/test_loop.py` cuts the bias loops in this small hand-written netlist in the form of
 signoff's extraction of the drawn core (one MOS finger a line, inner nets renamed
 `xmir_NET`): only the gates of the cut fingers may move to the probe's net.
+
+## A sign-off run's values (`crossings/`)
+
+`tests/test_results.py` writes the crossings table and the README's table of results from
+`values.csv`, a hand-written `spec/values.csv` in the columns that signoff writes (row,
+where, value, unit, netlist), judged against `config.toml`, which includes `limits.toml`
+and adds one crossing corner and a row. The lines hold a met and a missed figure, a row
+run at tt alone, mismatch samples, a stretch row, a line with no value and a corner with
+no line at all.

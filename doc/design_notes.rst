@@ -353,3 +353,65 @@ evaluations each, most 4 GHz gain at ss_cold with S22 and S11 as penalties).
     9.76 dB and stress 1.99 V (the R3 loop again without gain), ff_hot_lowv comp -2.54 dB
     with S21 12.79 dB, and ff_highrc_cold stress 2.03 V. Mu stayed above 1.025, S22 under
     -13.8 dB and ring under -64 dB. The cause and the mend are those of entry 23.
+
+8. Release 2 on the schematic
+=============================
+
+Runs: ``signoff sim crossings/crossings.toml BENCH --schematic --samples 0`` at the ten
+corners (the five sign-off corners and the five crossings), and scratch searches that
+re-ran the sp deck of the schematic with the off-core inductors and the core's passives
+changed (Nelder-Mead, about 300 evaluations of all ten corners each, S11, S21 and mu with
+S22 and the group delay as penalties).
+
+40. **With R_D beside L2 the first cut's mu fell to 0.04 at 1.7 GHz.** The tank at d2
+    shorts the driver's load below the band, and with release 1's C_F of 0.4 pF the input
+    kept no real part there (S11 -0.2 dB at 1.9 GHz, S21 still 18 dB). Fix: C_F 4.1 pF,
+    four units, so that R_F loads the input below the band too and its reactance is small
+    in band (the larger C_F also narrows the feedback's phase turn over the band).
+41. **LD3 at 2-4 nH, resonant with dout near the band, gave S22 of -2.5 to -5 dB.** The
+    cascode leaves dout about 0.35 pF, so the tank tuned at the band centre would need
+    4.5 nH, and the output match built for 7 nH no longer fitted. Fix: LD3 stays at 7 nH,
+    with COUT 9.1 pF and LOUT 0.44 nH retuned around it.
+42. **A search that was free to lower R_LD took it to 67 ohm and the gain change at
+    2 dBm out to -0.71 dB at ss_cold.** R_LD takes the drain current that the 50 ohm load
+    does not, and I3 is least at ss_cold. Fix: R_LD held at 105 ohm (two 210 ohm units);
+    S22, a stretch row, then misses at the slow and high-R corners (about -8.3 dB).
+43. **mu fell to 1.006 at 0.1 GHz.** LD3 shorts dout below the band, so the output port
+    looks into COUT and a lossless inductor, and mu tends to 1 / abs(S22). Fix: R_SH,
+    1.6 kohm from out to vss, which costs 0.3 dB in band and lifts mu to 1.05 there.
+44. **mu fell to 0.92-1.007 near 1.4 GHz through the shared supply pin.** L2 and LD3 both
+    return to the core's vdd, so the power stage's RF current through the lead and the
+    bypass reaches d2 (S12 -31 dB at 1.3 GHz); with an ideal supply mu was 1.69 there.
+    Fix: the bypass keeps its 80 pF but puts 8 units straight on vdd and 56 behind RQ,
+    lowered from 10 to 3.3 ohm (30 units); mu above 0.9 GHz is now 1.25 or more at every
+    corner and crossing, and 1.05 at 0.1 GHz.
+45. **At 1.5 units of I_ref a finger the gain change at 2 dBm out was -0.54 dB at
+    ss_cold.** Fix: the R3 copy at 1.75 units (MP3 56 fingers, MC3 28), I3 28.7 mA at
+    tt and 17.6 mA at ss_cold, -0.44 dB; the power at tt is 65 mW.
+
+The window of Vs4 is then as the table below gives it, from the schematic (an
+operating-point deck and the comp bench at each corner). The lower bound is M3's
+knee, Vdsat3 + 0.1 V; the upper bound keeps M4 saturated at the swing's bottom,
+vdd - 0.45 V - Vdsat4 - 0.1 V; swing is the peak drain excursion at 2 dBm out, and stress
+the comp bench's peak Vds or Vgd of any RF device.
+
+=================  =====  =====  =======  =======  =====  =====  ======  ========
+corner             vdd V  Vs4 V  Vdsat3   Vdsat4   low    high   swing   stress V
+=================  =====  =====  =======  =======  =====  =====  ======  ========
+tt                 1.798  0.580  0.164    0.148    0.264  1.100  0.302   1.520
+ss_cold            1.619  0.499  0.116    0.104    0.216  0.965  0.288   1.418
+ss_hot             1.618  0.501  0.203    0.189    0.303  0.879  0.301   1.418
+ff_cold            1.978  0.634  0.118    0.099    0.218  1.329  0.307   1.665
+ff_hot             1.977  0.672  0.221    0.200    0.321  1.227  0.302   1.606
+ff_hot_lowv        1.617  0.501  0.222    0.202    0.322  0.865  0.308   1.424
+ss_lowrc_cold      1.618  0.489  0.142    0.131    0.242  0.937  0.308   1.437
+ss_lowrc_hot       1.617  0.412  0.259    0.241    0.359  0.826  0.312   1.517
+ff_highrc_cold     1.979  0.621  0.095    0.076    0.195  1.353  0.287   1.738
+ff_highrc_hot      1.978  0.650  0.173    0.149    0.273  1.279  0.300   1.629
+=================  =====  =====  =======  =======  =====  =====  ======  ========
+
+Vs4 keeps 0.05 V or more above the lower bound at every corner and crossing, the least
+at ss_lowrc_hot, and the highest stress (M2's Vds at ff_highrc_cold) stays 0.21 V under
+the row. The replica's M4u keeps at least 0.2 V of Vds above its Vdsat (0.32 V against
+0.11 V at ff_highrc_cold), so R3 needs no level shift. M2's Vds is 1.07 V or more
+everywhere.

@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from rfmeas import MeasError, cli, ngspice, oppoint, tran, wrdata  # noqa: E402
+from rfmeas import MeasError, cli, netlist, ngspice, oppoint, tran, wrdata  # noqa: E402
 from rfmeas.benches import check_finite  # noqa: E402
 
 # ---- bench numbers -----------------------------------------------------------
@@ -39,21 +38,34 @@ SRC_TOL_DB     = 0.01             # measured source against the drive asked for
 DEVICES = {
     "M1": ("xdut.xcore.xdrv.s2", "xdut.xcore.xdrv.g1i", "0"),
     "M2": ("xdut.d2", "xdut.xcore.vcas", "xdut.xcore.xdrv.s2"),
-    "M3": ("xdut.dout", "xdut.xcore.g3", "0"),
+    "M3": ("xdut.xcore.xps.c3", "xdut.xcore.g3", "0"),
+    "M4": ("xdut.dout", "xdut.xcore.vcas3", "xdut.xcore.xps.c3"),
 }
 PAIRS = (("vds", 0, 2), ("vgd", 1, 0), ("vgs", 1, 2))
 NODES = list(dict.fromkeys(node for terminals in DEVICES.values() for node in terminals
                            if node != "0"))
 COLUMNS = {node: f"n{k + 1}" for k, node in enumerate(NODES)}
-L2 = "l.xdut.xl2.l1"      # driver feed, I1
-LD3 = "l.xdut.xld3.l1"    # power-stage feed, I3
-DRAWN_AT = "xdut.xcore"
-LEVELS = ("ind_q10", "snare_core", "snare_band")
-TEMPLATE = Path(__file__).resolve().parent / "comp_deck.sp"
-LEAD = Path(__file__).resolve().parent / "supply_lead.spice"
+# vdsat: the schematic instance under DRAWN_AT or, in the flat extraction whose
+# devices are renumbered, the first finger listed with these drain, gate and
+# source nets (M3 between c3 and vss under g3, M4 between dout and c3 under
+# vcas3); every finger of a device shares its nets and bias
+SATURATION = {
+    "M3": ("xps.xm3", ("xps_c3", "g3", "vss")),
+    "M4": ("xps.xm4", ("dout", "vcas3", "xps_c3")),
+}
+NFET        = "sky130_fd_pr__nfet_01v8"
+L2          = "l.xdut.xl2.l1"      # driver feed, I1
+LD3         = "l.xdut.xld3.l1"     # power-stage feed, I3
+DRAWN_AT    = "xdut.xcore"
+CORE        = "snare_core"
+POWER_STAGE = "power_stage"        # a netlist that defines it is no extraction
+LEVELS      = ("ind_q10", "snare_core", "snare_band")
+TEMPLATE    = Path(__file__).resolve().parent / "comp_deck.sp"
+LEAD        = Path(__file__).resolve().parent / "supply_lead.spice"
 
 FIGURES = ("gain_delta_db", "pout_dbm", "pin_dbm", "s21_4g_db", "pdc_mw", "i3_ma",
-           "vstress_v", "iref_ua", "op_vdd_v", "op_vds2_v", "op_vds3_v")
+           "vstress_v", "vds2_peak_v", "vds4_peak_v", "iref_ua", "op_vdd_v", "op_vds2_v",
+           "op_vds3_v", "op_vs4_v", "op_vgs3_v", "op_vdsat3_v", "op_vdsat4_v")
 
 
 # ---- search and figures ------------------------------------------------------
@@ -123,21 +135,19 @@ def search(measure, s21_db):
     return history
 
 
-def stress(t, volts):
-    """(largest |v(a) - v(b)| of DEVICES and PAIRS in WINDOW, 'DEVICE pair')."""
+def peaks(t, volts):
+    """{(device, pair): largest |v(a) - v(b)| in WINDOW} of DEVICES and PAIRS."""
     t = np.asarray(t, dtype=float)
     inner = (t > WINDOW[0]) & (t < WINDOW[1])
-    worst, where = -1.0, ""
+    found = {}
     for device, terminals in DEVICES.items():
         traces = [np.zeros_like(t) if node == "0" else np.asarray(volts[node], dtype=float)
                   for node in terminals]
         for pair, a, b in PAIRS:
             diff = traces[a] - traces[b]
             edges = np.interp(WINDOW, t, diff)
-            peak = float(np.max(np.abs(np.concatenate((edges, diff[inner])))))
-            if peak > worst:
-                worst, where = peak, f"{device} {pair}"
-    return worst, where
+            found[device, pair] = float(np.max(np.abs(np.concatenate((edges, diff[inner])))))
+    return found
 
 
 def reduce_transient(data):
@@ -148,31 +158,51 @@ def reduce_transient(data):
     p_supply = tran.window_mean(t, -data["vsup"] * data["isup"], *WINDOW)
     if not p_supply > 0:
         raise MeasError(f"the supply delivers {p_supply * 1e3:.4g} mW, no DC power")
-    vstress, where = stress(t, {node: data[column] for node, column in COLUMNS.items()})
+    found = peaks(t, {node: data[column] for node, column in COLUMNS.items()})
+    worst = max(found, key=found.get)
     figures = {
         "pout_dbm": pout_dbm(vout),
         "pin_dbm": pavail_dbm(vsrc),
         "pdc_mw": p_supply * 1e3,
         "i3_ma": abs(tran.window_mean(t, data["i3"], *WINDOW)) * 1e3,
         "iref_ua": tran.window_mean(t, data["iref"], *WINDOW) * 1e6,
-        "vstress_v": vstress,
+        "vstress_v": found[worst],
+        "vds2_peak_v": found["M2", "vds"],
+        "vds4_peak_v": found["M4", "vds"],
         "vdd_v": tran.window_mean(t, data["vsup"], *WINDOW),
     }
-    return figures, where
+    return figures, " ".join(worst)
 
 
 # ---- ngspice -----------------------------------------------------------------
+def saturation_paths(lines, extracted):
+    """{device: its MOS instance under the DUT} for SATURATION, by path or, extracted, by nets."""
+    if not extracted:
+        return {device: f"{DRAWN_AT}.{path}" for device, (path, _) in SATURATION.items()}
+    found = {}
+    for device, (_, (drain, gate, source)) in SATURATION.items():
+        hits = netlist.mos_lines(lines, CORE, NFET, drain, gate, source)
+        if not hits:
+            raise MeasError(f"the extracted {CORE} has no {NFET} with gate {gate} between {drain} and "
+                            f"{source}, a finger of {device}")
+        found[device] = f"{DRAWN_AT}.{lines[hits[0]].split()[0].lower()}"
+    return found
+
+
 class Bench:
     """One corner's runs in the run folder, with their log comp.log."""
 
-    def __init__(self, folder, header, netlist, ip_dir, extracted):
+    def __init__(self, folder, header, netlist_path, ip_dir):
         self.folder = Path(folder)
         self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
-        self.probes = {node: node_name(node, extracted) for node in NODES}
-        # levels the netlist lacks
-        defined = {name.lower() for name in
-                   re.findall(r"(?im)^\s*\.subckt\s+(\S+)", self.netlist.read_text(errors="replace"))}
+        self.netlist = Path(netlist_path).resolve()
+
+        # schematic or flat extraction, and the levels the netlist lacks
+        lines = netlist.logical_lines(self.netlist.read_text(errors="replace"))
+        defined = netlist.defined(lines)
+        self.extracted = CORE in defined and POWER_STAGE not in defined
+        self.probes = {node: node_name(node, self.extracted) for node in NODES}
+        self.saturation = saturation_paths(lines, self.extracted)
         self.levels = [Path(ip_dir).resolve() / f"{level}.spice" for level in LEVELS
                        if level not in defined]
         for path in self.levels:
@@ -203,36 +233,47 @@ class Bench:
         """S21 at 4 GHz in dB, after the operating point passes its windows.
 
         The stress nodes are written here too, so that a wrong node name fails before
-        any transient.
+        any transient; so is each vdsat, whose device ngspice must find.
         """
+        vdsat = {f"vdsat{device[1:]}": f"@m.{path}.m{NFET}[vdsat]"
+                 for device, path in self.saturation.items()}
         self.run("comp_ac", 0.0, [
             "op",
             "let iref_ua = i(vmon) * 1e6",
             f"let i1_ma = abs(i({L2})) * 1e3",
             f"let i3_ma = abs(i({LD3})) * 1e3",
             "let vdd_core = v(vdd)",
-            "wrdata comp_op.dat iref_ua i1_ma i3_ma vdd_core",
+            *(f"let {name} = {vector}" for name, vector in vdsat.items()),
+            "wrdata comp_op.dat iref_ua i1_ma i3_ma vdd_core " + " ".join(vdsat),
             *(f"let {COLUMNS[node]} = v({name})" for node, name in self.probes.items()),
             "wrdata comp_op_nodes.dat " + " ".join(COLUMNS.values()),
             f"ac lin 1 {F0:g} {F0:g}",
             "let s21 = 2 * v(p2)",
             "wrdata comp_ac.dat s21",
         ])
-        names = ("iref_ua", "i1_ma", "i3_ma", "vdd_core")
-        op = wrdata.read(self.folder / "comp_op.dat", names=names)
-        iref_ua, i1_ma, i3_ma, vdd_core = (float(op[name][0]) for name in names)
-        self.note(f"operating point: I_ref {iref_ua:.4g} uA, I1 {i1_ma:.4g} mA, I3 {i3_ma:.4g} mA, "
-                  f"core vdd {vdd_core:.4f} V")
+        names = ("iref_ua", "i1_ma", "i3_ma", "vdd_core", *vdsat)
+        op = {name: float(column[0]) for name, column in
+              wrdata.read(self.folder / "comp_op.dat", names=names).items()}
+        self.note(f"operating point: I_ref {op['iref_ua']:.4g} uA, I1 {op['i1_ma']:.4g} mA, "
+                  f"I3 {op['i3_ma']:.4g} mA, core vdd {op['vdd_core']:.4f} V, vdsat of "
+                  + ", ".join(f"{device} ({path}) {op[f'vdsat{device[1:]}']:.4f} V"
+                              for device, path in self.saturation.items()))
         nodes = wrdata.read(self.folder / "comp_op_nodes.dat", names=list(COLUMNS.values()))
         volts = {node: float(nodes[COLUMNS[node]][0]) for node in NODES}
         self.note("operating point: " + ", ".join(
             f"{self.probes[node]} {volts[node]:.4f} V" for node in NODES))
         volts["0"] = 0.0
-        self.op = {"op_vdd_v": vdd_core}
-        for k in (2, 3):
-            drain, _, source = DEVICES[f"M{k}"]
-            self.op[f"op_vds{k}_v"] = volts[drain] - volts[source]
-        oppoint.check(iref_ua, i1_ma, i3_ma)
+        terminal = {device: [volts[node] for node in nodes] for device, nodes in DEVICES.items()}
+        self.op = {
+            "op_vdd_v": op["vdd_core"],
+            "op_vds2_v": terminal["M2"][0] - terminal["M2"][2],
+            "op_vds3_v": terminal["M3"][0] - terminal["M3"][2],
+            "op_vs4_v": terminal["M4"][2],
+            "op_vgs3_v": terminal["M3"][1] - terminal["M3"][2],
+            "op_vdsat3_v": op["vdsat3"],
+            "op_vdsat4_v": op["vdsat4"],
+        }
+        oppoint.check(op["iref_ua"], op["i1_ma"], op["i3_ma"])
 
         s21 = complex(wrdata.read(self.folder / "comp_ac.dat", names=("s21",))["s21"][0])
         if not abs(s21) > 0:
@@ -271,12 +312,12 @@ class Bench:
 
 def measure(args):
     """The figures in FIGURES order, or MeasError."""
-    folder, header, netlist, vdd = ngspice.environment()
-    bench = Bench(folder, header, netlist, args.ip_dir, args.extracted)
+    folder, header, netlist_path, vdd = ngspice.environment()
+    bench = Bench(folder, header, netlist_path, args.ip_dir)
     try:
-        bench.note(f"header {header}, netlist {netlist}, levels "
+        bench.note(f"header {header}, netlist {netlist_path}, levels "
                    + ", ".join(str(path) for path in bench.levels)
-                   + (f", extracted at {DRAWN_AT}" if args.extracted else ""))
+                   + (f", extracted at {DRAWN_AT}" if bench.extracted else ", schematic"))
         s21_db = bench.small_signal()
         runs = []
 
@@ -293,13 +334,8 @@ def measure(args):
             raise MeasError(f"the simulated supply is {last['vdd_v']:.4f} V, SIGNOFF_VDD says {vdd:g} V")
         return check_finite({
             "gain_delta_db": last["pout_dbm"] - last["pin_dbm"] - s21_db,
-            "pout_dbm": last["pout_dbm"],
-            "pin_dbm": last["pin_dbm"],
             "s21_4g_db": s21_db,
-            "pdc_mw": last["pdc_mw"],
-            "i3_ma": last["i3_ma"],
-            "vstress_v": last["vstress_v"],
-            "iref_ua": last["iref_ua"],
+            **{name: last[name] for name in FIGURES if name in last},
             **bench.op,
         })
     finally:
@@ -308,9 +344,6 @@ def measure(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gain compression at 2 dBm out, 4 GHz")
-    parser.add_argument("--extracted", action="store_true",
-                        help=f"snare_core is drawn and extracted: its inner nodes under {DRAWN_AT} "
-                             "take the flattened names (X.Y.n -> X.Y_n)")
     parser.add_argument("--ip-dir", default="ip",
                         help="folder of ind_q10.spice, snare_core.spice, snare_band.spice (default ip)")
     args = parser.parse_args(argv)

@@ -18,7 +18,7 @@ STANDIN = Path(__file__).resolve().parent / "cases" / "comp_standin"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import comp  # noqa: E402
-from rfmeas import MeasError, ngspice  # noqa: E402
+from rfmeas import MeasError, netlist, ngspice  # noqa: E402
 
 F0 = comp.F0
 
@@ -35,6 +35,7 @@ def test_schematic_names_are_unchanged():
     ("xdut.xcore.xdrv.g1i", "xdut.xcore.xdrv_g1i"),
     ("xdut.xcore.vcas", "xdut.xcore.vcas"),          # the core's own net keeps its name
     ("xdut.xcore.g3", "xdut.xcore.g3"),
+    ("xdut.xcore.xps.c3", "xdut.xcore.xps_c3"),       # the cascode node
     ("xdut.d2", "xdut.d2"),                          # above the core: unchanged
     ("xdut.dout", "xdut.dout"),
     ("0", "0"),
@@ -45,11 +46,37 @@ def test_extracted_names_flatten_below_the_core(node, flat):
     assert comp.node_name(node, extracted=True) == flat
 
 
-def test_stress_nodes_are_the_six_distinct_non_ground_terminals():
-    assert comp.NODES == ["xdut.xcore.xdrv.s2", "xdut.xcore.xdrv.g1i", "xdut.d2",
-                          "xdut.xcore.vcas", "xdut.dout", "xdut.xcore.g3"]
+def test_stress_nodes_are_the_eight_distinct_non_ground_terminals():
+    assert comp.NODES == ["xdut.xcore.xdrv.s2", "xdut.xcore.xdrv.g1i", "xdut.d2", "xdut.xcore.vcas",
+                          "xdut.xcore.xps.c3", "xdut.xcore.g3", "xdut.dout", "xdut.xcore.vcas3"]
     flat = [comp.node_name(node, extracted=True) for node in comp.NODES]
-    assert flat[:2] == ["xdut.xcore.xdrv_s2", "xdut.xcore.xdrv_g1i"] and flat[2:] == comp.NODES[2:]
+    assert flat == ["xdut.xcore.xdrv_s2", "xdut.xcore.xdrv_g1i", "xdut.d2", "xdut.xcore.vcas",
+                    "xdut.xcore.xps_c3", "xdut.xcore.g3", "xdut.dout", "xdut.xcore.vcas3"]
+
+
+# ---- vdsat devices -----------------------------------------------------------
+FLAT_CORE = ROOT / "tests" / "cases" / "loop_flat_core.spice"
+
+
+def test_vdsat_devices_by_path_in_the_schematic():
+    assert comp.saturation_paths([], extracted=False) == {"M3": "xdut.xcore.xps.xm3",
+                                                          "M4": "xdut.xcore.xps.xm4"}
+
+
+def test_vdsat_devices_by_their_nets_in_the_extraction():
+    # X8 and X9 are M3's fingers, X10 is M4's; the first listed is taken
+    lines = netlist.logical_lines(FLAT_CORE.read_text())
+    assert comp.saturation_paths(lines, extracted=True) == {"M3": "xdut.xcore.x8", "M4": "xdut.xcore.x10"}
+
+
+@pytest.mark.parametrize("old, new, device", [
+    ("X10 dout vcas3 xps_c3", "X10 dout vcas xps_c3", "M4"),
+    ("X8 xps_c3 g3 vss", "X8 xps_c3 g3 xps_c3", "M3"),
+])
+def test_a_missing_vdsat_device_is_an_error(old, new, device):
+    text = FLAT_CORE.read_text().replace(old, new).replace("X9 vss g3 xps_c3", "X9 vss vg3 xps_c3")
+    with pytest.raises(MeasError, match=f"a finger of {device}"):
+        comp.saturation_paths(netlist.logical_lines(text), extracted=True)
 
 
 # ---- powers ------------------------------------------------------------------
@@ -145,7 +172,7 @@ def made_up(t0=comp.TSAVE, t1=comp.TSTOP, step=2.5e-12, seed=7):
     return np.append(t, t1)
 
 
-def test_stress_takes_the_largest_pair_inside_the_window():
+def test_peaks_of_every_pair_inside_the_window():
     t = made_up()
     w = 2 * np.pi * F0 * t
     volts = {
@@ -153,15 +180,23 @@ def test_stress_takes_the_largest_pair_inside_the_window():
         "xdut.xcore.xdrv.g1i": 0.8 + 0.05 * np.sin(w),
         "xdut.d2": 0.9 - 0.6 * np.sin(w),              # down to 0.3 V under vcas 1.3 V
         "xdut.xcore.vcas": 1.3 + 0 * w,
-        "xdut.dout": 0.8 + 0.1 * np.sin(w),
-        "xdut.xcore.g3": 0.5 + 0 * w,
+        "xdut.xcore.xps.c3": 0.5 + 0.02 * np.sin(w),
+        "xdut.xcore.g3": 0.8 + 0.1 * np.sin(w),
+        "xdut.dout": 1.2 + 0.1 * np.sin(w),
+        "xdut.xcore.vcas3": 1.4 + 0 * w,
     }
-    peak, where = comp.stress(t, volts)
-    assert where == "M2 vgd" and peak == pytest.approx(1.0, abs=2e-3)
-    # M3's drain swings to 1.85 V; a 3 V spike before the window must not count
-    volts["xdut.dout"] = np.where(t < 15e-9, 3.0, 1.4 - 0.45 * np.sin(w))
-    peak, where = comp.stress(t, volts)
-    assert where == "M3 vds" and peak == pytest.approx(1.85, abs=2e-3)
+    found = comp.peaks(t, volts)
+    assert len(found) == 4 * 3
+    assert max(found, key=found.get) == ("M2", "vgd") and found["M2", "vgd"] == pytest.approx(1.0, abs=2e-3)
+    assert found["M2", "vds"] == pytest.approx(0.9, abs=2e-3)
+    assert found["M3", "vds"] == pytest.approx(0.52, abs=2e-3)
+    assert found["M3", "vgs"] == pytest.approx(0.9, abs=2e-3)
+    assert found["M4", "vds"] == pytest.approx(0.78, abs=2e-3)
+    # M4's drain swings to 1.95 V against c3; a 3 V spike before the window must not count
+    volts["xdut.dout"] = np.where(t < 15e-9, 3.0, 1.5 - 0.45 * np.sin(w))
+    found = comp.peaks(t, volts)
+    assert max(found, key=found.get) == ("M4", "vds")
+    assert found["M4", "vds"] == pytest.approx(1.0 + 0.47, abs=2e-3)
 
 
 def test_reduce_transient_figures():
@@ -177,7 +212,7 @@ def test_reduce_transient_figures():
             "i3": -(0.024 + 0.003 * np.cos(w))}
     for k, column in enumerate(comp.COLUMNS.values()):
         data[column] = 0.5 + 0.1 * k + 0.2 * np.sin(w)
-    figures, _ = comp.reduce_transient(data)
+    figures, where = comp.reduce_transient(data)
     # The DFT interpolates linearly between about 100 points a period, which reads a
     # sine about 0.003 dB low; the source and the output share the error, so G does not.
     assert figures["pout_dbm"] == pytest.approx(10 * math.log10(vpk ** 2 / 100 / 1e-3), abs=5e-3)
@@ -186,6 +221,10 @@ def test_reduce_transient_figures():
     assert figures["i3_ma"] == pytest.approx(24.0, rel=1e-4)
     assert figures["iref_ua"] == pytest.approx(100.0, rel=1e-9)
     assert figures["vdd_v"] == pytest.approx(vdd)
+    # nodes 0.5 V to 1.2 V in COLUMNS order, swinging together: g3 peaks highest
+    assert where == "M3 vgs" and figures["vstress_v"] == pytest.approx(1.0 + 0.2, abs=2e-3)
+    assert figures["vds2_peak_v"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["vds4_peak_v"] == pytest.approx(0.2, abs=1e-9)
 
 
 def test_a_supply_that_delivers_nothing_is_an_error():
@@ -221,25 +260,25 @@ def header(folder):
     return path
 
 
-def variant(folder, edits):
-    """A copy of the stand-in's cells with each (old, new) text replaced once."""
-    text = (STANDIN / "cells.spice").read_text()
+def variant(folder, source, edits):
+    """A copy of the stand-in's file SOURCE with each (old, new) text replaced once."""
+    text = (STANDIN / source).read_text()
     for old, new in edits:
         assert text.count(old) == 1, old
         text = text.replace(old, new)
-    path = Path(folder) / "cells.spice"
+    path = Path(folder) / source
     path.write_text(text)
     return path
 
 
-def run_bench(folder, netlist, head, *args):
+def run_bench(folder, netlist, head):
     """Run benches/comp.py from the project root as signoff does; (status, stdout, run folder)."""
     run = Path(folder) / "run"
     run.mkdir()
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     env.update(SIGNOFF_DIR=str(run), SIGNOFF_HEADER=str(head), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27")
-    done = subprocess.run([sys.executable, "benches/comp.py", "--ip-dir", str(STANDIN / "ip"), *args],
+    done = subprocess.run([sys.executable, "benches/comp.py", "--ip-dir", str(STANDIN / "ip")],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=300,
                           stdin=subprocess.DEVNULL)
     return done.returncode, done.stdout, run
@@ -255,29 +294,32 @@ def figures_of(stdout):
     return out
 
 
+CELLS, FLAT = "cells.spice", "extracted_core.spice"
 CASES = {
-    # name: (edits of cells.spice, or a file of the stand-in, extra arguments)
-    "compressed": ([("xmp3 vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 "
-                     "pd=161.16 ps=202.9",
-                     "xmp3 vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=3 ad=8.7 as=8.7 "
-                     "pd=61.16 ps=61.16")], ()),
-    "linear": ([], ()),
-    "dead": ([("iref vdd vbn dc 100u", "iref vdd vbn dc 0")], ()),
-    "broken": ([("xm3 dout g3 vss vss sky130_fd_pr__nfet_01v8", "xm3 dout g3 vss vss nokit_nfet")], ()),
-    "wrong_names": ("extracted_core.spice", ()),   # an extracted core probed by schematic names
-    "no_header": ([], ()),
+    # name: (file of the stand-in, edits)
+    "compressed": (CELLS, [("xmp3 vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=6 ad=17.4 as=23.2 "
+                            "pd=120.87 ps=162.32",
+                            "xmp3 vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 "
+                            "pd=30.58 ps=61.16")]),
+    "linear": (CELLS, []),
+    "extracted": (FLAT, []),
+    "dead": (CELLS, [("iref vdd vbn dc 100u", "iref vdd vbn dc 0")]),
+    "broken": (CELLS, [("xm3 c3 g3 vss vss sky130_fd_pr__nfet_01v8", "xm3 c3 g3 vss vss nokit_nfet")]),
+    "no_device": (CELLS, [("xm4 dout vcas3 c3", "xm4b dout vcas3 c3")]),
+    "no_finger": (FLAT, [("X26 xps_c3 vcas3 dout", "X26 xps_c3 vcas dout"),
+                         ("X27 dout vcas3 xps_c3", "X27 dout vcas xps_c3")]),
+    "no_header": (CELLS, []),
 }
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Every case, two ngspice processes at a time at most (about 30 s in all)."""
+    """Every case, two ngspice processes at a time at most (about 40 s in all)."""
     def one(name):
         folder = tmp_path_factory.mktemp(name)
-        edits, args = CASES[name]
-        netlist = STANDIN / edits if isinstance(edits, str) else variant(folder, edits)
+        netlist = variant(folder, *CASES[name])
         head = folder / "missing.spice" if name == "no_header" else header(folder)
-        return run_bench(folder, netlist, head, *args)
+        return run_bench(folder, netlist, head)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(one, name) for name in CASES}
@@ -290,11 +332,15 @@ def test_linear_standin_lands_on_2_dbm_with_no_gain_change(runs):
     fig = figures_of(stdout)
     assert list(fig) == list(comp.FIGURES)
     assert abs(fig["pout_dbm"] - 2.0) <= comp.TOL_DB
-    assert abs(fig["gain_delta_db"]) < 0.2
+    assert abs(fig["gain_delta_db"]) < 0.3
     assert fig["pin_dbm"] == pytest.approx(fig["pout_dbm"] - fig["s21_4g_db"] - fig["gain_delta_db"],
                                            abs=1e-4)
     assert 8 < fig["i3_ma"] < 45 and 30 < fig["iref_ua"] < 260
     assert 1.0 < fig["vstress_v"] < 2.5 and 20 < fig["pdc_mw"] < 90
+    assert 0 < max(fig["vds2_peak_v"], fig["vds4_peak_v"]) <= fig["vstress_v"]
+    assert 0.2 < fig["op_vs4_v"] == fig["op_vds3_v"] < 1.0 and 0.5 < fig["op_vgs3_v"] < 1.2
+    assert 0 < fig["op_vdsat3_v"] < fig["op_vs4_v"] and 0 < fig["op_vdsat4_v"] < fig["op_vdd_v"] - fig["op_vs4_v"]
+    assert "xdut.xcore.xps.xm3" in (run / "comp.log").read_text()
     drives = re.findall(r"Pavail (\S+) dBm, Pout (\S+) dBm", (run / "comp.log").read_text())
     assert 1 <= len(drives) <= comp.MAX_TRANSIENTS
     assert float(drives[-1][1]) == pytest.approx(fig["pout_dbm"], abs=1e-5)
@@ -309,10 +355,24 @@ def test_compressed_standin_shows_negative_gain_change(runs):
     assert fig["gain_delta_db"] < -0.7
 
 
+def test_extracted_standin_takes_vdsat_from_one_finger_each(runs):
+    status, stdout, run = runs["extracted"]
+    assert status == 0, stdout
+    fig, schematic = figures_of(stdout), figures_of(runs["linear"][1])
+    assert list(fig) == list(comp.FIGURES)
+    log = (run / "comp.log").read_text()
+    assert "M3 (xdut.xcore.x24)" in log and "M4 (xdut.xcore.x26)" in log and "xdut.xcore.xps_c3" in log
+    # the same circuit, M3 and M4 drawn as two lines each: their junctions move S21 a little
+    for name in ("op_vs4_v", "op_vgs3_v", "op_vds2_v", "op_vdsat3_v", "op_vdsat4_v"):
+        assert fig[name] == pytest.approx(schematic[name], abs=1e-4)
+    assert fig["s21_4g_db"] == pytest.approx(schematic["s21_4g_db"], abs=0.05)
+
+
 @pytest.mark.parametrize("name, says", [
     ("dead", "unbiased operating point"),
     ("broken", "ngspice on comp_ac.sp"),
-    ("wrong_names", "xdut.xcore.xdrv.s2"),
+    ("no_device", "no such device"),
+    ("no_finger", "no sky130_fd_pr__nfet_01v8 with gate vcas3 between dout and xps_c3, a finger of M4"),
     ("no_header", "SIGNOFF_HEADER"),
 ])
 def test_failures_exit_1_with_an_error_and_no_figure(runs, name, says):

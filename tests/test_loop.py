@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 from rfmeas import MeasError, ngspice  # noqa: E402
+from rfmeas.netlist import logical_lines, nets, one_instance, ports, subckt  # noqa: E402
 
 # Tv = (1 - v_load) / v_load cancels where |T| is small, so T read back from
 # wrdata's nine digits is good to about this much absolute, far below |T| = 1.
@@ -241,158 +242,169 @@ def test_a_dead_bias_is_an_error():
             loop.check_bias({"iref_ua": dead}, "whole IP")
 
 
-# ---- cuts in the netlist text ------------------------------------------------
+# ---- cuts in the mirror schematic --------------------------------------------
 def mirror_lines():
-    return loop.logical_lines((ROOT / "ip" / "bias_mirror.spice").read_text())
+    return logical_lines((ROOT / "ip" / "bias_mirror.spice").read_text())
 
 
-def test_the_copy_differs_from_the_mirror_only_by_the_cuts():
+def schematic_fingers(names=None):
+    return {key: loop.unit_finger(mirror_lines(), unit, names) for key, unit in loop.STACKS.items()}
+
+
+def changed_lines(new, old):
+    """{instance: (new tokens, old tokens)} of the lines that differ, same count."""
+    assert len(new) == len(old)
+    return {a.split()[0]: (a.split(), b.split()) for a, b in zip(new, old) if a.split() != b.split()}
+
+
+def test_the_units_of_the_stacks_come_from_the_schematic():
+    fingers = schematic_fingers()
+    nfet = "sky130_fd_pr__nfet_01v8"
+    assert fingers["r1"] == loop.Finger(nfet, "m1d", "vg1", "vss", "vss", 1, 2.0, 0.15)
+    assert fingers["r3"] == loop.Finger(nfet, "m3d", "vg3", "vss", "vss", 1, 2.0, 0.15)
+
+
+def test_the_mirror_cut_moves_only_the_gates_of_the_units():
     lines = mirror_lines()
-    start, end = loop.subckt(lines, "bias_mirror")
-    original = lines[start:end + 1]
-    copy = loop.broken_copy(lines).splitlines()
-
-    assert copy[0].split()[1] == "bias_mirror_loop" and copy[-1] == ".ends bias_mirror_loop"
-    assert copy[0].split()[2:] == original[0].split()[2:]
-    probes = copy[-5:-1]
-    assert probes == ["vloop_r3 d3r_r3 d3r dc 0 ac 0", "iloop_r3 0 d3r dc 0 ac 0",
-                      "vloop_r1 vg1_r1 vg1 dc 0 ac 0", "iloop_r1 0 vg1 dc 0 ac 0"]
-    body, before = copy[1:-5], original[1:-1]
-    assert len(body) == len(before)
-    changed = [(b, a) for b, a in zip(body, before) if b != " ".join(a.split())]
-    assert sorted(line.split()[0] for line, _ in changed) == ["xm1u", "xmaa"]
-    for line, old in changed:
-        new_tokens, old_tokens = line.split(), old.split()
-        diff = [k for k in range(len(new_tokens)) if new_tokens[k] != old_tokens[k]]
-        assert diff == [2] and new_tokens[2] == old_tokens[2] + ("_r1" if new_tokens[0] == "xm1u" else "_r3")
+    start, end = subckt(lines, "bias_mirror")
+    copy = loop.cut(lines, "bias_mirror", schematic_fingers())
+    assert copy[:start + 1] == lines[:start + 1] and copy[-1] == lines[end]
+    assert copy[-5:-1] == ["vloop_r1 vg1_r1 vg1 dc 0 ac 0", "iloop_r1 0 vg1 dc 0 ac 0",
+                           "vloop_r3 vg3_r3 vg3 dc 0 ac 0", "iloop_r3 0 vg3 dc 0 ac 0"]
+    changed = changed_lines(copy[:-5], lines[:-1])
+    assert sorted(changed) == ["xm1u", "xm3u"]
+    for name, (new, old) in changed.items():
+        assert [k for k in range(len(new)) if new[k] != old[k]] == [2]
+        assert new[2] == old[2] + ("_r1" if name == "xm1u" else "_r3")
 
 
-def test_the_core_copy_points_only_its_mirror_at_the_copy():
-    lines = loop.logical_lines((ROOT / "ip" / "snare_core.spice").read_text())
-    renamed = loop.renamed(lines, "snare_core", "snare_core_loop")
-    copy = loop.repointed(renamed, "snare_core_loop", "bias_mirror", "bias_mirror_loop").splitlines()
-    assert copy[0].split()[:2] == [".subckt", "snare_core_loop"] and copy[-1] == ".ends snare_core_loop"
-    assert copy[0].split()[2:] == lines[0].split()[2:] and len(copy) == len(lines)
-    changed = [(new, old) for new, old in zip(copy[1:-1], lines[1:-1]) if new != old]
-    assert len(changed) == 1
-    new, old = changed[0]
-    assert old.split()[-1] == "bias_mirror" and new.split() == old.split()[:-1] + ["bias_mirror_loop"]
-
-
-def test_the_top_copy_points_only_its_core_at_the_copy():
-    lines = loop.logical_lines((ROOT / "ip" / "snare_band.spice").read_text())
-    copy = loop.repointed(lines).splitlines()
-    assert len(copy) == len(lines)
-    changed = [(new, old) for new, old in zip(copy, lines) if new != old]
-    assert len(changed) == 1
-    new, old = changed[0]
-    assert old.split()[-1] == "snare_core" and new.split() == old.split()[:-1] + ["snare_core_loop"]
-
-
-def test_logical_lines_join_continuations_and_drop_comments():
-    text = ("* title\n.subckt amp a b vss\n* a comment\nxm1 a b\n+ vss vss nfet w = 2 l=0.15 $ sized\n"
-            "r1 a b 1k ; inline\n.ends amp\n")
-    assert loop.logical_lines(text) == [".subckt amp a b vss", "xm1 a b vss vss nfet w=2 l=0.15",
-                                        "r1 a b 1k", ".ends amp"]
-
-
-@pytest.mark.parametrize("text, message", [
-    (".subckt bias_mirror a vss\nxmaa x d3r y vss nfet\n.ends bias_mirror\n", "0 instances xm1u"),
-    (".subckt bias_mirror a vss\nxmaa x d3r y vss nfet\nxm1u m a vss vss nfet\n.ends bias_mirror\n",
-     "terminal 2 is not on vg1"),
-    (".subckt bias_mirror vg1 vss\nxmaa x d3r y vss nfet\nxmaa z d3r y vss nfet\n"
-     "xm1u m vg1 vss vss nfet\n.ends bias_mirror\n", "2 instances xmaa"),
-    (".subckt bias_mirror vg1 vss\nxmaa x d3r y vss nfet\nxm1u m vg1 vss vss nfet\nr1 d3r_r3 vss 1k\n"
-     ".ends bias_mirror\n", "already has a net d3r_r3"),
-    (".subckt other a\n.ends other\n", "bias_mirror is defined 0 times"),
+@pytest.mark.parametrize("text, unit, message", [
+    (".subckt bias_mirror vg1 vss\nxm2u vg1 c m vss nfet w=2 l=0.15\n.ends\n", "xm1u", "0 instances xm1u"),
+    (".subckt bias_mirror vg1 vss\nxm1u m vg1 vss vss nfet w=2 l=0.15\nxm1u m vg1 vss vss nfet w=2 l=0.15\n"
+     ".ends\n", "xm1u", "2 instances xm1u"),
+    (".subckt bias_mirror vg1 vss\nxm1u m a vss vss nfet w=2 l=0.15\n.ends\n", "xm1u",
+     "xm1u is no MOS with its gate on vg1 or vg3"),
+    (".subckt bias_mirror vg1 vss\nxm1u m vg1 vss vss nfet w=2 l=0.15 nf=1.5\n.ends\n", "xm1u",
+     "not whole counts"),
+    (".subckt other a\n.ends other\n", "xm1u", "bias_mirror is defined 0 times"),
 ])
-def test_a_cut_that_does_not_fit_the_mirror_is_an_error(text, message):
+def test_a_unit_that_does_not_fit_the_mirror_is_an_error(text, unit, message):
     with pytest.raises(MeasError, match=message):
-        loop.broken_copy(loop.logical_lines(text))
+        loop.unit_finger(logical_lines(text), unit)
 
 
-def test_a_core_without_one_mirror_is_an_error():
-    text = ".subckt snare_core vdd vss\nxa vdd vss a b c d e f bias_mirror\nxb vdd vss a b c d e f bias_mirror\n.ends\n"
-    with pytest.raises(MeasError, match="2 instances of bias_mirror"):
-        loop.repointed(loop.logical_lines(text), "snare_core", "bias_mirror", "bias_mirror_loop")
+def test_a_cut_that_is_no_gate_of_a_mos_is_an_error():
+    with pytest.raises(MeasError, match="xrc is no MOS"):
+        loop.unit_finger(mirror_lines(), "xrc")
+
+
+def test_a_cut_onto_a_net_that_exists_is_an_error():
+    lines = mirror_lines()
+    lines.insert(2, "xextra vg3_r3 vss vss sky130_fd_pr__res_high_po w=0.69 l=54")
+    with pytest.raises(MeasError, match="already has a net vg3_r3"):
+        loop.cut(lines, "bias_mirror", schematic_fingers())
 
 
 # ---- cuts in the extracted core ----------------------------------------------
 FLAT_CASE = ROOT / "tests" / "cases" / "loop_flat_core.spice"
 
 
-def schematic_fingers():
-    """The cuts' fingers as the bench derives them from ip/bias_mirror.spice and ip/snare_core.spice."""
-    core = loop.logical_lines((ROOT / "ip" / "snare_core.spice").read_text())
-    _, name, nodes = loop.one_instance(core, "snare_core", "bias_mirror")
-    return {key: loop.finger_of(mirror_lines(), cut, name, nodes) for key, cut in loop.LOOPS.items()}
+def flat_fingers():
+    """The units' fingers as the bench names them in the flat core, through xmir's nodes."""
+    core = logical_lines((ROOT / "ip" / "snare_core.spice").read_text())
+    _, name, nodes = one_instance(core, "snare_core", "bias_mirror")
+    mirror_ports = ports(mirror_lines()[subckt(mirror_lines(), "bias_mirror")[0]])
+    outside = dict(zip(mirror_ports, nodes))
+    return schematic_fingers({net: outside.get(net, f"{name}_{net}") for net in nets(mirror_lines(), "bias_mirror")})
 
 
-def test_the_fingers_of_the_cuts_come_from_the_schematic():
-    fingers = schematic_fingers()
-    nfet = "sky130_fd_pr__nfet_01v8"
-    assert fingers["r3"] == loop.Finger(nfet, "xmir_ad", "xmir_d3r", "xmir_tl", "vss", 4, 10.0, 1.0)
-    assert fingers["r1"] == loop.Finger(nfet, "xmir_m1d", "vg1", "vss", "vss", 1, 2.0, 0.15)
+def test_the_flat_fingers_take_the_core_names():
+    fingers = flat_fingers()
+    assert fingers["r1"][1:5] == ("xmir_m1d", "vg1", "vss", "vss")
+    assert fingers["r3"][1:5] == ("xmir_m3d", "vg3", "vss", "vss")
 
 
-def test_the_flat_copy_moves_only_the_gates_of_the_cut():
-    lines = loop.logical_lines(FLAT_CASE.read_text())
-    copy = loop.flat_copy(lines, schematic_fingers()).splitlines()
-
-    assert copy[0] == lines[0].replace("snare_core", "snare_core_loop", 1)
-    assert copy[-1] == ".ends snare_core_loop"
-    assert copy[-5:-1] == ["vloop_r3 xmir_d3r_r3 xmir_d3r dc 0 ac 0", "iloop_r3 0 xmir_d3r dc 0 ac 0",
-                           "vloop_r1 vg1_r1 vg1 dc 0 ac 0", "iloop_r1 0 vg1 dc 0 ac 0"]
-    body, before = copy[1:-5], lines[1:-1]
-    assert len(body) == len(before)
-    changed = {new.split()[0]: (new.split(), old.split()) for new, old in zip(body, before) if new != old}
-    assert sorted(changed) == ["X1", "X2", "X3", "X4", "X7"]
+def test_the_flat_cut_moves_only_the_gates_of_the_units():
+    lines = logical_lines(FLAT_CASE.read_text())
+    copy = loop.cut(lines, "snare_core", flat_fingers())
+    assert copy[0] == lines[0] and copy[-1] == ".ends snare_core"
+    assert copy[-5:-1] == ["vloop_r1 vg1_r1 vg1 dc 0 ac 0", "iloop_r1 0 vg1 dc 0 ac 0",
+                           "vloop_r3 vg3_r3 vg3 dc 0 ac 0", "iloop_r3 0 vg3 dc 0 ac 0"]
+    changed = changed_lines(copy[:-5], lines[:-1])
+    assert sorted(changed) == ["X3", "X5"]
     for name, (new, old) in changed.items():
         assert [k for k in range(len(new)) if new[k] != old[k]] == [2]
-        assert new[2] == ("vg1_r1" if name == "X7" else "xmir_d3r_r3")
+        assert new[2] == ("vg1_r1" if name == "X3" else "vg3_r3")
+
+
+def test_a_unit_split_into_fingers_is_cut_whole():
+    # a two-finger unit drawn as two lines, or as one line with nf=2
+    fingers = dict(flat_fingers(), r3=flat_fingers()["r3"]._replace(count=2))
+    text = FLAT_CASE.read_text()
+    split = text.replace(".ends", "X99 xmir_m3d vg3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends")
+    changed = changed_lines(loop.cut(logical_lines(split), "snare_core", fingers)[:-5],
+                            logical_lines(split)[:-1])
+    assert sorted(changed) == ["X3", "X5", "X99"]
+    one_line = text.replace("ps=4.58 w=2 l=0.15\nX6", "ps=4.58 w=4 l=0.15 nf=2\nX6")
+    assert one_line != text
+    changed = changed_lines(loop.cut(logical_lines(one_line), "snare_core", fingers)[:-5],
+                            logical_lines(one_line)[:-1])
+    assert sorted(changed) == ["X3", "X5"]
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("X3 xmir_ad xmir_d3r xmir_tl vss", "X3 xmir_ad xmir_d3r vss vss", "3 fingers .* 4 are needed"),
-    (".ends snare_core", "X99 xmir_tl xmir_d3r xmir_ad vss sky130_fd_pr__nfet_01v8 w=10 l=1\n.ends",
-     "5 fingers .* 4 are needed"),
-    ("X7 xmir_m1d vg1 vss vss", "X7 xmir_m1d vg1 vss xmir_tl", "0 fingers .* gate vg1 .* 1 are needed"),
+    ("X5 vss vg3 xmir_m3d vss", "X5 vss vg3 xmir_m3d xmir_s4r", "0 fingers .* gate vg3 .* 1 are needed"),
+    ("X3 vss vg1 xmir_m1d vss", "X3 vss g3 xmir_m1d vss", "0 fingers .* gate vg1 .* 1 are needed"),
     (".ends snare_core", "X99 vss vg1 xmir_m1d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends",
      "2 fingers .* gate vg1 .* 1 are needed"),
-    ("ps=10.29 w=10 l=1\nX4", "ps=10.29 w=20 l=1\nX4", "X3 has w 20, not 10"),
-    ("ps=4.58 w=2 l=0.15\nX8", "ps=4.58 w=2 l=0.5\nX8", "X7 has l 0.5, not 0.15"),
-    ("Cw2 vg1", "Cw2 vg1_r1", "already has a net vg1_r1"),
+    ("ps=4.58 w=2 l=0.15\nX6", "ps=4.58 w=3 l=0.15\nX6", "X5 has w 3 a finger, not 2"),
+    ("ps=4.58 w=2 l=0.15\nX4", "ps=4.58 w=2 l=0.5\nX4", "X3 has l 0.5 a finger, not 0.15"),
+    ("Cw1 vg1", "Cw1 vg1_r1", "already has a net vg1_r1"),
 ])
 def test_a_flat_cut_that_does_not_find_the_schematic_fingers_is_an_error(old, new, message):
     text = FLAT_CASE.read_text()
     assert text.count(old) == 1
     with pytest.raises(MeasError, match=message):
-        loop.flat_copy(loop.logical_lines(text.replace(old, new)), schematic_fingers())
+        loop.cut(logical_lines(text.replace(old, new)), "snare_core", flat_fingers())
 
 
-def test_a_cut_that_is_no_gate_of_a_mos_is_an_error():
-    core = loop.logical_lines((ROOT / "ip" / "snare_core.spice").read_text())
-    _, name, nodes = loop.one_instance(core, "snare_core", "bias_mirror")
-    with pytest.raises(MeasError, match="xrc is no MOS with its gate on vg1"):
-        loop.finger_of(mirror_lines(), loop.Cut("xrc", 1, "vg1"), name, nodes)
-
-
-def test_the_bench_cuts_an_extracted_core_in_its_copy(tmp_path):
-    header = tmp_path / "header.spice"
+# ---- the bench on either netlist ---------------------------------------------
+def models(folder):
+    header = Path(folder) / "header.spice"
     header.write_text("* models\n")
-    bench = loop.Bench(tmp_path, header, FLAT_CASE, ROOT / "ip")
+    return header
+
+
+def test_the_bench_cuts_an_extracted_core(tmp_path):
+    bench = loop.Bench(tmp_path, models(tmp_path), FLAT_CASE, ROOT / "ip")
     try:
         assert bench.extracted and bench.probe_path == "xdut.xcore"
-        assert bench.cut_nets == {"r3": "xmir_d3r", "r1": "vg1"}
+        assert bench.cut_nets == {"r1": "vg1", "r3": "vg3"}
         assert bench.held == {"vg1": "xdut.xcore.vg1", "vg3": "xdut.xcore.vg3"}
-        whole, broken = bench.deck(False, ""), bench.deck(True, "")
+        assert [path.name for path in bench.levels] == ["ind_q10.spice", "snare_band.spice"]
     finally:
         bench.close()
-    assert "snare_core.spice" not in whole + broken
-    assert str(ROOT / "ip" / "snare_band.spice") in whole and "loop_copy" not in whole
-    assert str(tmp_path / "loop_top.spice") in broken and str(tmp_path / "loop_copy.spice") in broken
-    assert str(ROOT / "ip" / "snare_band.spice") not in broken
-    assert (tmp_path / "loop_copy.spice").read_text().startswith(".subckt snare_core_loop ")
+    copy = logical_lines((tmp_path / "loop_cut.spice").read_text())
+    assert sorted(changed_lines(copy[:-5], logical_lines(FLAT_CASE.read_text())[:-1])) == ["X3", "X5"]
+
+
+def test_the_bench_cuts_the_mirror_schematic(tmp_path):
+    leaves = ("bias_ref", "bias_mirror", "driver", "interstage", "power_stage", "snare_core")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{leaf}.spice").read_text() for leaf in leaves))
+    bench = loop.Bench(tmp_path, models(tmp_path), cells, ROOT / "ip")
+    try:
+        assert not bench.extracted and bench.probe_path == "xdut.xcore.xmir"
+        assert bench.cut_nets == {"r1": "vg1", "r3": "vg3"}
+        assert bench.held == {"vg1": "xdut.xcore.vg1", "vg3": "xdut.xcore.vg3"}
+    finally:
+        bench.close()
+    copy = logical_lines((tmp_path / "loop_cut.spice").read_text())
+    original = logical_lines(cells.read_text())
+    _, end = subckt(original, "bias_mirror")
+    assert copy[end:end + 4] == ["vloop_r1 vg1_r1 vg1 dc 0 ac 0", "iloop_r1 0 vg1 dc 0 ac 0",
+                                 "vloop_r3 vg3_r3 vg3 dc 0 ac 0", "iloop_r3 0 vg3 dc 0 ac 0"]
+    assert sorted(changed_lines(copy[:end] + copy[end + 4:], original)) == ["xm1u", "xm3u"]
 
 
 # ---- the bench's command -----------------------------------------------------
@@ -406,16 +418,16 @@ def test_no_environment_is_an_error_without_figures(monkeypatch, capsys):
 
 @pytest.mark.parametrize("text, message", [
     (".subckt driver vdd vss\n.ends driver\n", "error: the netlist defines neither snare_core"),
-    (FLAT_CASE.read_text().replace("X3 xmir_ad", "* X3 xmir_ad"),
-     "error: snare_core holds 3 fingers of sky130_fd_pr__nfet_01v8 with gate xmir_d3r"),
+    (FLAT_CASE.read_text().replace("X5 vss", "* X5 vss"),
+     "error: snare_core holds 0 fingers of sky130_fd_pr__nfet_01v8 with gate vg3"),
+    (FLAT_CASE.read_text() + (ROOT / "ip" / "snare_band.spice").read_text(),
+     "error: the netlist defines snare_band"),
 ])
 def test_a_netlist_without_the_cuts_is_an_error(tmp_path, monkeypatch, capsys, text, message):
-    header = tmp_path / "header.spice"
-    header.write_text("* models\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(models(tmp_path)))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert loop.main(["--ip-dir", str(ROOT / "ip")]) == 1
     out = capsys.readouterr().out.strip().splitlines()
@@ -423,16 +435,16 @@ def test_a_netlist_without_the_cuts_is_an_error(tmp_path, monkeypatch, capsys, t
 
 
 # ---- the probes in ngspice ---------------------------------------------------
-# An inverting stage driving two RC sections back to its own 1 Mohm input, cut
-# and probed with the bench's own functions
+# An inverting stage, drawn as a four-terminal device, driving two RC sections
+# back to its own 1 Mohm input; cut and probed with the bench's own functions
 TOY = """\
-.subckt stage in out
-rin in 0 1meg
-e1 x 0 in 0 -1000
-r1 x out 1k
+.subckt stage d g s b w=1 l=1
+rin g s 1meg
+e1 x s g s -1000
+r1 x d 1k
 .ends stage
 .subckt toy vss
-xin n1 n2 stage
+xin n2 n1 vss vss stage w=1 l=1
 c1 n2 vss 1n
 r2 n2 n1 1k
 c2 n1 vss 1p
@@ -453,10 +465,10 @@ def test_the_probes_measure_a_known_loop_in_ngspice(tmp_path):
     exe = shutil.which("ngspice")
     if exe is None:
         pytest.fail("ngspice is not on PATH: the suite needs it and never skips")
-    cuts = {"t": loop.Cut("xin", 0, "n1")}
-    copy = loop.broken_copy(loop.logical_lines(TOY), name="toy", copy="toy_loop", loops=cuts)
-    control = loop.ac_control("xdut", {key: cut.net for key, cut in cuts.items()})
-    deck = "\n".join(["* toy loop", TOY, copy, "xdut 0 toy_loop", ".control", "set wr_singlescale",
+    fingers = {"t": loop.Finger("stage", "n2", "n1", "vss", "vss", 1, 1.0, 1.0)}
+    copy = loop.cut(logical_lines(TOY), "toy", fingers)
+    control = loop.ac_control("xdut", {"t": "n1"})
+    deck = "\n".join(["* toy loop", *copy, "xdut 0 toy", ".control", "set wr_singlescale",
                       "set wr_vecnames", *control, ".endc", ".end", ""])
     (tmp_path / "toy.sp").write_text(deck)
     done = subprocess.run([exe, "-b", "toy.sp"], cwd=tmp_path, capture_output=True, text=True,

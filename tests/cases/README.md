@@ -29,12 +29,15 @@ complex, each line ending in a newline as ngspice writes it).
 ## The comp bench's stand-in (`comp_standin/`)
 
 `tests/test_comp.py` runs `benches/comp.py` end to end on a small class-A amplifier of
-kit devices with the IP's port list (`cells.spice`, `extracted_core.spice` and
-`ip/{ind_q10,snare_core,snare_band}.spice`). It is a stand-in for testing the bench's
-search, refusals and node names, not the IP; each file's header says so.
+kit devices with the IP's port list, its power stage cascoded like the IP's (`cells.spice`,
+`extracted_core.spice` and `ip/{ind_q10,snare_core,snare_band}.spice`). It is a stand-in
+for testing the bench's search, refusals, node names and the vdsat devices, found by path
+in the schematic and by their nets in the flat core, not the IP; each file's header says so.
 
 ## The loop bench's flat core (`loop_flat_core.spice`)
 
-`tests/test_loop.py` cuts the bias loops in this small hand-written netlist in the form of
-signoff's extraction of the drawn core (one MOS finger a line, inner nets renamed
-`xmir_NET`): only the gates of the cut fingers may move to the probe's net.
+`tests/test_loop.py` cuts the two replica stacks, R1 and R3, in this small hand-written
+netlist in the form of signoff's extraction of the drawn core (devices renumbered, one MOS
+finger a line, drain and source either way round, inner nets renamed `xmir_NET`): only the
+gates of the units under the stacks may move to the probe's net, and the RF devices' fingers
+beside them stay whole. `tests/test_comp.py` finds M3's and M4's fingers in it too.

@@ -14,7 +14,7 @@ RUNS    := build/signoff/snare_band.sim
 COMPRESSION ?= results/compression_sweep.csv
 CROSSINGS_RUN := signoff run crossings/crossings.toml --only spec
 
-.PHONY: sim test pytest signoff lock layout model sweep touchstone startup datasheet readme crossings png clean
+.PHONY: sim test pytest signoff lock layout model sweep touchstone startup datasheet readme crossings p1db png clean
 
 # The main bench at the typical corner: the whole circuit from zero supply, a 4 GHz burst.
 sim: layout
@@ -78,6 +78,15 @@ sweep: layout model
 		$(call simulate,sweep,build/sweep); \
 	done
 	$(PYTHON) benches/model.py --join build/sweep results/compression_sweep.csv --corners "$(CORNERS)"
+
+# The transistors at their output 1-dB compression point at 4 GHz, five corners:
+# the peak Vds there is information for the datasheet, gated by no row.
+p1db: layout
+	@rm -rf build/p1db && mkdir -p build/p1db results
+	@set -e; for corner in $(CORNERS); do \
+		$(call simulate,p1db,build/p1db); \
+	done
+	$(PYTHON) benches/comp.py --join build/p1db results/p1db.csv --corners "$(CORNERS)"
 
 # Every signoff sim empties the bench's run folder, so each corner is converted or
 # copied at once. The set is written aside and moved in whole: a failed run leaves none.

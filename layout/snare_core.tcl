@@ -4,140 +4,139 @@
 
 # ---- floorplan ---------------------------------------------------------------
 # distances in um
-set core(row_gap)       5.0    ;# supply row to bias row; vdd stack 1.34 um clear of CB1
+set core(row_gap)       5.0    ;# supply row to bias row; vdd drop 1.34 um clear of CB1
 set core(block_gap)     4.0    ;# between the blocks of the bias row
 set core(column)        7.9    ;# vss column along the left edge, its right side
-set core(reach)         1.0    ;# pin extension past a block's edge
-set core(riser)         0.4    ;# channel risers on met2
 set core(track)         0.8    ;# channel tracks on met3
 set core(track_space)   0.5
-# Supply paths for I3 + I1 at ff_hot against the kit's limits at 90 C: met3 and
-# met4 6.8 mA/um, met5 10.17 mA/um, via3 0.48 mA, via4 2.49 mA a cut
-set core(vss_tab)       12.0   ;# I3 + I1 58 mA: 12 um met3, 493 via3 to the strap
-set core(vss_strap)     8.0    ;# 58 mA: met4 + met5, met3 + met4 under the trunk
-set core(vdd_tongue)    28.0   ;# 49 mA: 34 via4 in the row gap
-set core(vdd_trunk)     28.0   ;# 49 mA: met5 from CB1 up to the RF chain
-set core(vdd_trunk_rf)  12.0   ;# 49 mA: met5 over the RF chain, clear of C_F and R_F
-set core(vdd_strap)     8.0    ;# 48 mA: met4 + met5 above the RF chain
-set core(vdd_tab)       24.0   ;# 48 mA: met4 down onto R_D3, 75 via4 from the strap
-set core(pad_stub)      2.0    ;# inductor pads up to the top edge
-set core(out_stub)      4.0    ;# out up to the top edge
 set core(out_reach)     2.0    ;# out stub clear of COUT (capm.11)
+set core(out_stub)      4.0    ;# out up to the top edge
 
-# channel nets, top track first
-set core(channel)       {fb g1 vcas vg1 vg3 d3r iref_mon}
+# Supply paths for I3 + I1 at ff_hot (44 mA and 10 mA) against the kit's limits
+# at 90 C: met3 and met4 6.8 mA/um, met5 10.17 mA/um, via3 0.48 mA and via4
+# 2.49 mA a cut
+set core(vss_strap)     8.0    ;# 54 mA: met4 + met5 under the RF chain, met3 + met4 at the trunk
+set core(vdd_tongue)    28.0   ;# 54 mA: met4 off CB1's plate, 34 via4 in the row gap
+set core(vdd_trunk)     28.0   ;# 54 mA: met5 from CB1 up to the RF chain
+set core(vdd_trunk_rf)  8.0    ;# 54 mA: met5 over the driver, clear of C_F
+set core(vdd_strap)     8.0    ;# 54 mA: met4 + met5 above the RF chain
+set core(strap_clear)   1.0    ;# RF chain to the vdd strap
+
+# Channel tracks from the top down: a net's riser from the RF chain must meet
+# no riser of a track above it from the bias row, which the script checks.
+# fb, g1 and iref_mon leave at the left edge.
+set core(tracks)        {vg3 vcas3 vcas3r fb g1 vcasr vcas vg1 iref_mon}
 set core(left_exits)    {fb g1 iref_mon}
-set core(top_pads)      {d2 d2r d3 doutr dout}
-array set riser_width   {fb 2.0 g1 1.0}
 array set track_width   {fb 2.5 g1 2.5}
-array set pad_width     {d2r 4.0 doutr 12.0 dout 10.0}  ;# I1 on d2r, I3 on doutr and dout
+array set riser_width   {fb 2.0 g1 1.0}
 
 # Port order of ip/snare_core.spice
-set core(ports)         {vdd vss rfin fb g1 d2 d2r d3 dout doutr out iref_mon}
+set core(ports)         {vdd vss rfin fb g1 d2 d3 dout out iref_mon}
 
 # ---- drawing tools -----------------------------------------------------------
-# box snapped to 5 nm grid
-proc core_paint {layer xa ya xb yb} {
-    set values {}
-    foreach value [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
-            [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]] {
-        lappend values [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-    }
-    box values {*}$values
+# Parts draw in their own um; place sets the origin that rect adds.
+set origin {0.0 0.0}
+
+# 5 nm grid
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer xa ya xb yb} {
+    lassign $::origin ox oy
+    box values [on_grid [expr {$ox + min($xa, $xb)}]]um [on_grid [expr {$oy + min($ya, $yb)}]]um \
+        [on_grid [expr {$ox + max($xa, $xb)}]]um [on_grid [expr {$oy + max($ya, $yb)}]]um
     paint $layer
 }
 
 # Metals from one level to another over a box, vias between, the cuts inset
 # to meet every enclosure rule; a via4 box needs 1.44 um on each side
-proc core_stack {xa ya xb yb from to} {
+proc stack {xa ya xb yb from to} {
     set metals {m1 m2 m3 m4 m5}
     set cuts   {via1 via2 via3 via4}
     set insets {0.06 0.06 0.06 0.13}
     set low  [expr {min([lsearch $metals $from], [lsearch $metals $to])}]
     set high [expr {max([lsearch $metals $from], [lsearch $metals $to])}]
-    set left   [expr {min($xa, $xb)}]
-    set right  [expr {max($xa, $xb)}]
-    set bottom [expr {min($ya, $yb)}]
-    set top    [expr {max($ya, $yb)}]
     for {set level $low} {$level <= $high} {incr level} {
-        core_paint [lindex $metals $level] $left $bottom $right $top
+        rect [lindex $metals $level] $xa $ya $xb $yb
     }
     for {set level $low} {$level < $high} {incr level} {
         set inset [lindex $insets $level]
-        core_paint [lindex $cuts $level] [expr {$left + $inset}] [expr {$bottom + $inset}] \
-            [expr {$right - $inset}] [expr {$top - $inset}]
+        rect [lindex $cuts $level] [expr {min($xa, $xb) + $inset}] [expr {min($ya, $yb) + $inset}] \
+            [expr {max($xa, $xb) - $inset}] [expr {max($ya, $yb) - $inset}]
     }
 }
 
-# part placed upside down
-proc core_flipped {call x y edge} {
-    cellname create snare_core_part
-    load snare_core_part -silent
-    set points [{*}$call]
-    set height [dict get $points height]
-    if {$edge eq "top"} {
-        set y [expr {$y - $height}]
+# Kit device, its centre at (x, y), or its lower-left corner with anchor
+# corner; returns its width and height. Devices of equal parameters share one
+# scratch cell.
+set scratch_cells [dict create]
+proc device {generator parameters x y {anchor center}} {
+    global scratch_cells
+    set key [list $generator $parameters]
+    set parent [cellname list self]
+    if {![dict exists $scratch_cells $key]} {
+        set scratch snare_scratch_[dict size $scratch_cells]
+        cellname create $scratch
+        load $scratch -silent
+        box values 0 0 0 0
+        sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
+        select top cell
+        set unit [magic::i2u 1]
+        set bounds [lmap value [box values] {expr {$value * $unit}}]
+        load $parent -silent
+        dict set scratch_cells $key [list $scratch $bounds]
     }
-    load snare_core -silent
+    lassign [dict get $scratch_cells $key] scratch bounds
+    lassign $bounds left bottom right top
+    lassign $::origin ox oy
+    set from [expr {$anchor eq "corner" ? [list $left $bottom] : {0 0}}]
     box values 0 0 0 0
-    set top [format %.3f [expr {round(($y + $height) * 200.0) / 200.0}]]
-    flatten -doinplace [getcell snare_core_part v child 0 0 parent ${x}um ${top}um]
+    flatten -doinplace [getcell $scratch child [lindex $from 0]um [lindex $from 1]um \
+        parent [on_grid [expr {$ox + $x}]]um [on_grid [expr {$oy + $y}]]um]
     select clear
-    cellname delete snare_core_part
-    set placed [dict create width [dict get $points width] height $height \
-        x $x y $y]
-    dict for {net point} [dict remove $points width height] {
-        lassign $point px py layer
-        dict set placed $net [list [expr {$x + $px}] [expr {$y + $height - $py}] $layer]
+    return [list [expr {$right - $left}] [expr {$top - $bottom}]]
+}
+
+# Part drawn with its lower-left corner at (x, y); its points move there
+proc place {call x y} {
+    set ::origin [list $x $y]
+    set points [{*}$call]
+    set ::origin {0.0 0.0}
+    set placed [dict create x $x y $y]
+    dict for {net point} $points {
+        if {$net in {width height}} {
+            dict set placed $net $point
+            continue
+        }
+        set rest [lassign $point px py]
+        dict set placed $net [list [expr {$x + $px}] [expr {$y + $py}] {*}$rest]
     }
     return $placed
 }
 
-# part placed upright
-proc core_upright {call x y} {
+# Part placed upside down, its top edge at y
+proc place_flipped {call x y} {
+    cellname create snare_core_part
+    load snare_core_part -silent
     set points [{*}$call]
-    return [dict merge $points [dict create x $x y $y]]
-}
-
-# ---- tools of the parts ------------------------------------------------------
-# Lambdas for rf.tcl and bypass.tcl; they read the caller's x0 and y0 by upvar
-set part_grid {{value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}}
-set part_rect [list {layer xa ya xb yb} [string map [list GRID $part_grid] {
-    upvar 1 x0 x0 y0 y0
-    set left   [apply {GRID} [expr {$x0 + min($xa, $xb)}]]
-    set right  [apply {GRID} [expr {$x0 + max($xa, $xb)}]]
-    set bottom [apply {GRID} [expr {$y0 + min($ya, $yb)}]]
-    set top    [apply {GRID} [expr {$y0 + max($ya, $yb)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}]]
-set part_device [list {generator parameters x y} [string map [list GRID $part_grid] {
-    upvar 1 x0 x0 y0 y0
-    set parent [cellname list self]
-    set scratch snare_part_device
-    cellname create $scratch
-    load $scratch
-    sky130::${generator}_draw \
-        [dict merge [sky130::${generator}_defaults] $parameters]
-    select top cell
-    set bounds [box values]
-    load $parent
-    set unit [magic::i2u 1]
-    set left   [expr {[lindex $bounds 0] * $unit}]
-    set bottom [expr {[lindex $bounds 1] * $unit}]
-    set px [apply {GRID} [expr {$x0 + $x}]]
-    set py [apply {GRID} [expr {$y0 + $y}]]
-    set instance [getcell $scratch child ${left}um ${bottom}um \
-        parent ${px}um ${py}um]
-    select cell $instance
-    flatten -doinplace
+    set height [dict get $points height]
+    load snare_core -silent
+    box values 0 0 0 0
+    flatten -doinplace [getcell snare_core_part v child 0 0 parent ${x}um [on_grid $y]um]
     select clear
-    cellname delete $scratch
-    return [list [expr {([lindex $bounds 2] - [lindex $bounds 0]) * $unit}] \
-        [expr {([lindex $bounds 3] - [lindex $bounds 1]) * $unit}]]
-}]]
+    cellname delete snare_core_part
+    set placed [dict create x $x y [expr {$y - $height}]]
+    dict for {net point} $points {
+        if {$net in {width height}} {
+            dict set placed $net $point
+            continue
+        }
+        set rest [lassign $point px py]
+        dict set placed $net [list [expr {$x + $px}] [expr {$y - $py}] {*}$rest]
+    }
+    return $placed
+}
 
 # Every step is caught so that an error exits non-zero with no GDS: batch
 # Magic stops at an error and exits 0
@@ -151,147 +150,93 @@ if {[catch {
     load snare_core -silent
 
     # ---- blocks --------------------------------------------------------------
-    # supply row, bias row
-    set supply [core_upright {snare_bypass 0 0 supply} 0 0]
+    # Supply row along the lower edge; bias block and the bias lines' bypass
+    # above it, the channel, then the RF chain
+    set supply [place {snare_bypass supply} 0.0 0.0]
     set supply_top [dict get $supply height]
     set row_y [expr {$supply_top + $core(row_gap)}]
     set bias_x [expr {$core(column) + $core(block_gap)}]
-    set bias [core_flipped {snare_bias 0 0} $bias_x $row_y bottom]
+    set bias [place snare_bias $bias_x $row_y]
     set channel_y [expr {$row_y + [dict get $bias height]}]
     set group_x [expr {$bias_x + [dict get $bias width] + $core(block_gap)}]
-    set group [core_flipped {snare_bypass 0 0 bias} $group_x $channel_y top]
+    set group [place_flipped {snare_bypass bias} $group_x $channel_y]
 
-    # channel height, RF chain above
-    set widths {}
-    foreach net $core(channel) {
-        set track($net) [expr {[info exists track_width($net)] ? $track_width($net) : $core(track)}]
-        set riser($net) [expr {[info exists riser_width($net)] ? $riser_width($net) : $core(riser)}]
-        lappend widths $track($net)
+    # channel height, vss strap, RF chain above
+    set tracks_bottom [expr {$channel_y + 1.6}]
+    set y $tracks_bottom
+    foreach net [lreverse $core(tracks)] {
+        set width [expr {[info exists track_width($net)] ? $track_width($net) : $core(track)}]
+        set track($net) [list $y [expr {$y + $width}]]
+        set y [expr {$y + $width + $core(track_space)}]
     }
-    set tracks_bottom [expr {$channel_y + $core(reach) + 0.6}]
-    set tracks_top [expr {$tracks_bottom + [tcl::mathop::+ {*}$widths] \
-        + ([llength $widths] - 1) * $core(track_space)}]
+    set tracks_top [expr {$y - $core(track_space)}]
     set strap_bottom [expr {$tracks_top + 0.5}]
     set strap_top [expr {$strap_bottom + $core(vss_strap)}]
-    set rf_y [expr {$strap_top + $core(reach)}]
-    set rf [core_upright [list snare_rf 0 $rf_y] 0 $rf_y]
+    set rf_y [expr {$strap_top + 1.0}]
+    set rf [place snare_rf 0.0 $rf_y]
     set rf_top [expr {$rf_y + [dict get $rf height]}]
-    set core_top [expr {$rf_top + 1.0 + $core(vdd_strap) + 0.5}]
+    set vdd_low [expr {$rf_top + $core(strap_clear)}]
+    set vdd_high [expr {$vdd_low + $core(vdd_strap)}]
+    set core_top [expr {$vdd_high + 0.5}]
     set core_width [expr {max([dict get $supply width], $group_x + [dict get $group width], \
         [dict get $rf width] + $core(out_reach) + $core(out_stub))}]
 
     # ---- channel -------------------------------------------------------------
-    # One met3 track a net, reached on met2 risers. Where risers from above and
-    # below overlap in x, the lower pin's track must lie below the upper pin's.
-    set pins {}
-    foreach net $core(channel) {
-        if {[dict exists $rf $net]} {
-            lassign [dict get $rf $net] x y layer
-            lappend pins [list $net above $x $layer]
-        }
-        foreach block [list $bias $group] {
-            if {[dict exists $block $net]} {
-                lassign [dict get $block $net] x y layer
-                lappend pins [list $net below $x $layer]
-            }
-        }
-    }
-    set over [dict create]
-    foreach upper $pins {
-        lassign $upper net_a side_a x_a
-        if {$side_a ne "above"} continue
-        foreach lower $pins {
-            lassign $lower net_b side_b x_b
-            if {$side_b ne "below" || $net_b eq $net_a} continue
-            if {abs($x_a - $x_b) < ($riser($net_a) + $riser($net_b)) / 2.0 + 0.3} {
-                dict set over $net_b $net_a 1
-            }
-        }
-    }
-    set order {}
-    set remaining $core(channel)
-    while {[llength $remaining]} {
-        set picked ""
-        foreach net $remaining {
-            set free 1
-            foreach other $remaining {
-                if {[dict exists $over $net $other]} {
-                    set free 0
-                }
-            }
-            if {$free} {
-                set picked $net
-                break
-            }
-        }
-        if {$picked eq ""} {
-            error "channel tracks cannot be ordered: $remaining cross each other"
-        }
-        lappend order $picked
-        set remaining [lsearch -all -inline -not -exact $remaining $picked]
-    }
-
-    # Tracks from the top down
-    set y $tracks_top
-    foreach net $order {
-        set track_top($net) $y
-        set track_bottom($net) [expr {$y - $track($net)}]
-        set y [expr {$track_bottom($net) - $core(track_space)}]
-        set span($net) [expr {$net in $core(left_exits) ? [list 0.0 0.0] : {}}]
-    }
-
-    # risers and vias onto tracks
+    # One met3 track a net, reached on met2 risers; a pin on met3 steps to
+    # met2 at the channel's edge
     set risers {}
-    foreach pin $pins {
-        lassign $pin net side x layer
-        set half [expr {$riser($net) / 2.0}]
-        set left [expr {$x - $half}]
-        set right [expr {$x + $half}]
-        if {$side eq "above"} {
-            set edge $rf_y
-            set step [expr {$rf_y - $core(reach)}]
-            set far [expr {$step + 0.5}]
-            set low $track_bottom($net)
-            set high [expr {$layer eq "m2" ? $rf_y : $far}]
-        } else {
-            set edge $channel_y
-            set step [expr {$channel_y + $core(reach)}]
-            set far [expr {$step - 0.5}]
-            set low [expr {$layer eq "m2" ? $channel_y : $far}]
-            set high $track_top($net)
+    foreach net $core(tracks) {
+        lassign $track($net) low high
+        set half [expr {([info exists riser_width($net)] ? $riser_width($net) : 0.4) / 2.0}]
+        set span [expr {$net in $core(left_exits) ? [list 0.0] : {}}]
+        foreach block [list $rf $bias $group] side {above below below} {
+            if {![dict exists $block $net]} continue
+            lassign [dict get $block $net] x y layer
+            if {$side eq "above"} {
+                set edge $rf_y
+                set step [expr {$rf_y - 1.0}]
+                set far [expr {$step + 0.5}]
+                set riser [list $low [expr {$layer eq "m2" ? $rf_y : $far}]]
+            } else {
+                set edge $channel_y
+                set step [expr {$channel_y + 1.0}]
+                set far [expr {$step - 0.5}]
+                set riser [list [expr {$layer eq "m2" ? $channel_y : $far}] $high]
+            }
+            if {$layer eq "m3"} {
+                rect m3 [expr {$x - $half}] $edge [expr {$x + $half}] $step
+                stack [expr {$x - $half}] $step [expr {$x + $half}] $far m3 m2
+            } elseif {$layer ne "m2"} {
+                error "pin $net of a part is on $layer, not on met2 or met3"
+            }
+            rect m2 [expr {$x - $half}] [lindex $riser 0] [expr {$x + $half}] [lindex $riser 1]
+            stack [expr {$x - $half}] $low [expr {$x + $half}] $high m2 m3
+            lappend risers [list $net [expr {$x - $half}] [expr {$x + $half}] {*}$riser]
+            lappend span [expr {$x - $half}] [expr {$x + $half}]
         }
-        if {$layer ni {m2 m3 m4}} {
-            error "pin $net of a part is on $layer, not on met2, met3 or met4"
-        }
-        if {$layer ne "m2"} {
-            core_paint $layer $left $edge $right $step
-            core_stack $left $step $right $far $layer m2
-        }
-        core_paint m2 $left $low $right $high
-        core_stack $left $track_bottom($net) $right $track_top($net) m2 m3
-        lappend risers [list $net $left $right $low $high]
-        lappend span($net) $left $right
+        set ends [lsort -real $span]
+        rect m3 [lindex $ends 0] $low [lindex $ends end] $high
     }
+
+    # Risers of two nets must not meet: a riser from the RF chain above a
+    # riser from below that reaches a higher track
     foreach one $risers {
         lassign $one net left right low high
         foreach other $risers {
             lassign $other net_b left_b right_b low_b high_b
             if {$net_b eq $net || $low_b > $high + 0.3 || $high_b < $low - 0.3} continue
             if {$left_b < $right + 0.3 && $right_b > $left - 0.3} {
-                error "channel risers of $net and $net_b are too close at x = $left"
+                error "channel risers of $net and $net_b meet at x = $left: reorder core(tracks)"
             }
         }
-    }
-    foreach net $order {
-        set ends [lsort -real $span($net)]
-        core_paint m3 [lindex $ends 0] $track_bottom($net) [lindex $ends end] $track_top($net)
     }
 
     # ---- vss -----------------------------------------------------------------
     # I3 + I1 take two ways to the vss port, each wide enough for all of it:
-    # down the leg onto the supply row's sheet, and along the strap and column.
+    # along the strap and the column at the left edge, and down the leg on
+    # the group's left tab onto the supply row's sheet.
 
-    # CB1's top plate
+    # CB1's top plate, and the gap in the strap's met5 where the vdd trunk rises
     set plate_left [expr {$bypass_size(supply_tab) + 0.395}]
     set plate_right [expr {$bypass_size(supply_tab) + $bypass_size(supply_width) + 0.005}]
     set trunk_right [expr {$plate_right - 0.5}]
@@ -304,102 +249,110 @@ if {[catch {
         error "CB1's top plate is too narrow for the vdd tongue and the bias block's drop"
     }
 
-    # column to the strap, 58 mA
-    core_stack 1.0 0.3 [expr {$core(column) - 1.0}] [expr {$supply_top - 1.0}] m3 m4
-    core_stack 0.0 0.3 $core(column) $strap_top m4 m5
+    # column to the strap
+    stack 1.0 0.3 [expr {$core(column) - 1.0}] [expr {$supply_top - 1.0}] m3 m4
+    stack 0.0 0.3 $core(column) $strap_top m4 m5
 
-    # RF chain's tab, 493 via3
+    # RF chain's tab onto the strap
     lassign [dict get $rf vss] x y layer
-    set tab_left [expr {$x - $core(vss_tab) / 2.0}]
-    set tab_right [expr {$x + $core(vss_tab) / 2.0}]
+    set tab_left [expr {$x - $rf_size(vss_tab) / 2.0}]
+    set tab_right [expr {$x + $rf_size(vss_tab) / 2.0}]
     set top_metal [expr {$tab_right < $gap_left || $tab_left > $gap_right ? "m5" : "m4"}]
-    core_paint $layer $tab_left [expr {$strap_bottom + 0.3}] $tab_right $rf_y
-    core_stack $tab_left [expr {$strap_bottom + 0.5}] $tab_right [expr {$strap_top - 0.5}] \
-        $layer $top_metal
+    rect m3 $tab_left [expr {$strap_bottom + 0.3}] $tab_right $rf_y
+    stack $tab_left [expr {$strap_bottom + 0.5}] $tab_right [expr {$strap_top - 0.5}] m3 $top_metal
 
-    # Leg down to the group's left tab, met4 and met5 on the tab's met3 all
-    # the way to the row gap: 58 mA, 11.6 um of each
+    # Leg down the group's left tab: met4 and met5 on the tab's met3 all the
+    # way to the row gap
     set leg_left [expr {[dict get $group x] + 0.3}]
     set leg_right [expr {[dict get $group x] + $bypass_size(bias_tab) - 0.1}]
-    core_stack [expr {$leg_left + 0.1}] [expr {$supply_top + 0.6}] [expr {$leg_right - 0.3}] \
+    stack [expr {$leg_left + 0.1}] [expr {$supply_top + 0.6}] [expr {$leg_right - 0.3}] \
         [expr {$channel_y - 0.4}] m3 m4
-    core_stack $leg_left [expr {$supply_top + 0.5}] $leg_right $strap_top m4 m5
+    stack $leg_left [expr {$supply_top + 0.5}] $leg_right $strap_top m4 m5
 
-    # Strap
+    # strap, met3 and met4 where the trunk crosses
     set strap_end [expr {max($tab_right, $leg_right)}]
-    core_paint m4 0.0 $strap_bottom $strap_end $strap_top
-    core_stack 0.0 $strap_bottom [expr {min($strap_end, $gap_left)}] $strap_top m4 m5
+    rect m4 0.0 $strap_bottom $strap_end $strap_top
+    stack 0.0 $strap_bottom [expr {min($strap_end, $gap_left)}] $strap_top m4 m5
     if {$strap_end > $gap_right + 2.0} {
-        core_stack $gap_right $strap_bottom $strap_end $strap_top m4 m5
+        stack $gap_right $strap_bottom $strap_end $strap_top m4 m5
     }
     if {$strap_end > $gap_left} {
-        core_stack $gap_left $strap_bottom [expr {min($strap_end, $gap_right)}] $strap_top m3 m4
+        stack $gap_left $strap_bottom [expr {min($strap_end, $gap_right)}] $strap_top m3 m4
     }
 
-    # Bias block's rail on met2
+    # bias block's rail to the column
     lassign [dict get $bias vss] x y layer
-    core_paint $layer 1.0 [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-    core_stack 1.0 [expr {$y - 0.6}] [expr {$core(column) - 1.0}] [expr {$y + 0.6}] $layer m4
+    rect $layer 1.0 [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    stack 1.0 [expr {$y - 0.6}] [expr {$core(column) - 1.0}] [expr {$y + 0.6}] $layer m4
 
-    # group's vss tabs
+    # group's vss tabs down to the supply row's sheet
     set tab $bypass_size(bias_tab)
     foreach left [list 0.0 [expr {[dict get $group width] - $tab}]] {
         set left [expr {[dict get $group x] + $left}]
-        core_paint m3 $left [expr {$supply_top - 0.5}] [expr {$left + $tab}] \
-            [expr {[dict get $group y] + 0.5}]
+        rect m3 $left [expr {$supply_top - 0.5}] [expr {$left + $tab}] [expr {[dict get $group y] + 0.5}]
     }
 
     # ---- vdd -----------------------------------------------------------------
     # The RF chain's trunk starts from a met4 tongue of CB1's plate in the row
-    # gap, because via4 may not sit on the plate's contact.
+    # gap, because via4 may not sit on the plate's contact. Over the RF chain
+    # it narrows to the right, clear of C_F.
 
-    # Bias block's drop
+    # bias block's drop
     lassign [dict get $bias vdd] x y layer
     set stack_top [expr {$row_y - 1.5}]
     set stack_bottom [expr {$row_y - 3.0}]
-    core_paint $layer [expr {$x - 0.3}] $stack_bottom [expr {$x + 0.3}] $row_y
-    core_stack [expr {$x - 0.6}] $stack_bottom [expr {$x + 0.6}] $stack_top $layer m4
-    core_paint m4 [expr {$x - 1.0}] [expr {$supply_top - 5.0}] [expr {$x + 1.0}] $stack_top
+    rect $layer [expr {$x - 0.3}] $stack_bottom [expr {$x + 0.3}] $row_y
+    stack [expr {$x - 0.6}] $stack_bottom [expr {$x + 0.6}] $stack_top $layer m4
+    rect m4 [expr {$x - 1.0}] [expr {$supply_top - 5.0}] [expr {$x + 1.0}] $stack_top
 
-    # tongue, trunk and strap
-    lassign [dict get $rf vdd] x y layer
-    core_paint m4 $tongue_left [expr {$supply_top - 5.0}] $trunk_right [expr {$row_y - 0.5}]
-    core_stack $tongue_left [expr {$supply_top + 0.6}] $trunk_right [expr {$row_y - 0.8}] m4 m5
-    set strap_low [expr {$rf_top + 1.0}]
-    set strap_high [expr {$strap_low + $core(vdd_strap)}]
-    core_paint m5 $trunk_left [expr {$supply_top + 0.6}] $trunk_right $rf_y
-    core_paint m5 [expr {$trunk_right - $core(vdd_trunk_rf)}] $rf_y $trunk_right $strap_high
-    set tab_left [expr {$x - $core(vdd_tab) / 2.0}]
-    set tab_right [expr {$x + $core(vdd_tab) / 2.0}]
-    core_paint $layer $tab_left $rf_top $tab_right $strap_high
-    core_stack $tab_left [expr {$strap_low + 0.3}] $tab_right [expr {$strap_high - 0.3}] \
-        $layer m5
-    core_stack [expr {min($trunk_right - $core(vdd_trunk_rf), $tab_left)}] $strap_low \
-        [expr {max($trunk_right, $tab_right)}] $strap_high m4 m5
+    # tongue and trunk
+    rect m4 $tongue_left [expr {$supply_top - 5.0}] $trunk_right [expr {$row_y - 0.5}]
+    stack $tongue_left [expr {$supply_top + 0.6}] $trunk_right [expr {$row_y - 0.8}] m4 m5
+    rect m5 $trunk_left [expr {$supply_top + 0.6}] $trunk_right $rf_y
+    set trunk_rf [expr {$trunk_right - $core(vdd_trunk_rf)}]
+    lassign [dict get $rf cf_edge] x y layer
+    if {$trunk_rf < $x} {
+        puts "snare_core: the vdd trunk passes [format %.2f [expr {$x - $trunk_rf}]] um over C_F"
+    }
+    rect m5 $trunk_rf $rf_y $trunk_right $vdd_high
 
-    # ---- pads at the core's edges --------------------------------------------
-    # pads to the top edge
+    # strap over the RF chain to the last vdd pin, the pins stacked onto it
+    set strap_right [expr {$trunk_right}]
+    foreach pin {vdd_l2 vdd_ld3} {
+        lassign [dict get $rf $pin] x y layer width
+        set left [expr {$x - $width / 2.0}]
+        set right [expr {$x + $width / 2.0}]
+        rect m3 $left $rf_top $right $core_top
+        stack $left [expr {$vdd_low + 0.3}] $right [expr {$vdd_high - 0.3}] m3 m5
+        set strap_right [expr {max($strap_right, $right)}]
+    }
+    stack $trunk_rf $vdd_low $strap_right $vdd_high m4 m5
+
+    # ---- pins at the core's edges --------------------------------------------
+    # pads to the upper edge under the strap
     set labels [dict create]
-    foreach net $core(top_pads) {
-        lassign [dict get $rf $net] x y layer
-        set half [expr {([info exists pad_width($net)] ? $pad_width($net) : $core(pad_stub)) / 2.0}]
-        core_paint $layer [expr {$x - $half}] $rf_top [expr {$x + $half}] [expr {$rf_top + 1.0}]
-        core_stack [expr {$x - $half}] [expr {$rf_top + 0.3}] [expr {$x + $half}] \
-            [expr {$rf_top + 1.0}] $layer m3
-        core_paint m3 [expr {$x - $half}] [expr {$rf_top + 0.3}] [expr {$x + $half}] $core_top
+    foreach net {d2 d3 dout} {
+        lassign [dict get $rf $net] x y layer width
+        rect m3 [expr {$x - $width / 2.0}] $rf_top [expr {$x + $width / 2.0}] $core_top
         dict set labels $net [list $x [expr {$core_top - 0.2}] m3]
     }
+    foreach pin {vdd_l2 vdd_ld3} {
+        lassign [dict get $rf $pin] x y layer width
+        dict set labels $pin [list $x [expr {$core_top - 0.2}] m3]
+    }
+
+    # out: right of COUT and up to the upper edge
     lassign [dict get $rf out] x y layer
     set half [expr {$core(out_stub) / 2.0}]
     set stub_right [expr {$x + $core(out_reach) + $core(out_stub)}]
-    core_paint $layer $x [expr {$y - $half}] $stub_right [expr {$y + $half}]
-    core_paint $layer [expr {$stub_right - $core(out_stub)}] [expr {$y - $half}] \
-        $stub_right $core_top
+    rect $layer $x [expr {$y - $half}] $stub_right [expr {$y + $half}]
+    rect $layer [expr {$stub_right - $core(out_stub)}] [expr {$y - $half}] $stub_right $core_top
     dict set labels out [list [expr {$stub_right - $half}] [expr {$core_top - 0.2}] $layer]
     lassign [dict get $rf rfin] x y layer
     dict set labels rfin [list [expr {$x + 0.2}] $y $layer]
     foreach net $core(left_exits) {
-        dict set labels $net [list 0.2 [expr {($track_bottom($net) + $track_top($net)) / 2.0}] m3]
+        lassign $track($net) low high
+        dict set labels $net [list 0.2 [expr {($low + $high) / 2.0}] m3]
     }
     foreach net {vdd vss} {
         lassign [dict get $supply $net] x y layer
@@ -407,16 +360,18 @@ if {[catch {
     }
 
     # ---- ports ---------------------------------------------------------------
-    foreach net $core(ports) {
+    # vdd has three pins: the supply row's, and those beside L2's and LD3's pads
+    foreach net [concat $core(ports) vdd_l2 vdd_ld3] {
         lassign [dict get $labels $net] x y layer
-        set x [format %.3f [expr {round($x * 200.0) / 200.0}]]
-        set y [format %.3f [expr {round($y * 200.0) / 200.0}]]
-        box values ${x}um ${y}um ${x}um ${y}um
-        label $net c $layer
+        box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+        label [expr {$net in {vdd_l2 vdd_ld3} ? "vdd" : $net}] c $layer
         port make
     }
-    puts "snare_core: [format %.2f $core_width] x [format %.2f $core_top] um, tracks $order"
 
+    dict for {key scratch} $scratch_cells {
+        cellname delete [lindex $scratch 0]
+    }
+    puts "snare_core: [format %.2f $core_width] x [format %.2f $core_top] um"
     file mkdir build/gds
     gds write build/gds/snare_core.gds
 } message]} {

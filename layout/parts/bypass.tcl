@@ -11,26 +11,22 @@ set bypass_size(supply_direct)     1      ;# xcb1 on vdd, 20 pF
 set bypass_size(supply_damped)     3      ;# xcb2 on vddq, 60 pF
 set bypass_size(damping_length)    0.55   ;# xrq unit 103 ohm; Magic flags l = 0.5
 set bypass_size(damping_units)     10     ;# in parallel, 10.3 ohm
-set bypass_size(bias_width)        44.6   ;# xcbg1, xcbc, xcbg3: 4 pF a plate
+set bypass_size(bias_width)        44.6   ;# xcbg1, xcbc, xcbg3, xcbc3: 4 pF a plate
 set bypass_size(bias_length)       44.6
-set bypass_size(bias_nets)         {vg1 vcas vg3}
+set bypass_size(bias_nets)         {vg1 vcas vg3 vcas3}
 set bypass_size(supply_strap)      8.0    ;# vdd, vddq and vss bars on metal3
 set bypass_size(bias_strap)        3.0
 set bypass_size(supply_tab)        8.0    ;# vss end tabs on metal3, met4 and met5 from the core
-set bypass_size(bias_tab)          12.0   ;# I3 + I1 58 mA at ff_hot: 12 um met3
+set bypass_size(bias_tab)          12.0   ;# I3 + I1 54 mA at ff_hot: 12 um met3
 set bypass_size(gap)               2.0    ;# between plates
 
 # ---- block -------------------------------------------------------------------
-proc snare_bypass {x0 y0 group} {
+proc snare_bypass {group} {
     global bypass_size
     foreach key [array names bypass_size] {
         set $key $bypass_size($key)
     }
     set ports [dict create]
-
-    # Tools: the top script's lambdas
-    set rect $::part_rect
-    set device $::part_device
 
     # ---- row of items --------------------------------------------------------
     if {$group eq "supply"} {
@@ -67,9 +63,9 @@ proc snare_bypass {x0 y0 group} {
     set joins {}
     foreach item $items {
         if {$item eq "damping"} {
-            set column [apply $device sky130_fd_pr__res_high_po_5p73 \
+            set column [device sky130_fd_pr__res_high_po_5p73 \
                 [list l $damping_length m $damping_units viagt 100] \
-                [expr {$x + 1.0}] $plate_bottom]
+                [expr {$x + 1.0}] $plate_bottom corner]
             set pitch [expr {$damping_length + 4.68}]
             set half [expr {$damping_units * $pitch / 2.0 + 0.515}]
             if {abs([lindex $column 0] - 7.39) > 0.01 \
@@ -84,28 +80,28 @@ proc snare_bypass {x0 y0 group} {
                 set unit_center [expr {$center + ($i - ($damping_units - 1) / 2.0) * $pitch}]
                 set low_top [expr {$unit_center - $damping_length / 2.0 + 0.025}]
                 set high_bottom [expr {$unit_center + $damping_length / 2.0 - 0.025}]
-                apply $rect via1 [expr {$middle - 2.8}] [expr {$low_top - 1.945}] \
+                rect via1 [expr {$middle - 2.8}] [expr {$low_top - 1.945}] \
                     [expr {$middle - 0.9}] [expr {$low_top - 0.1}]
-                apply $rect via1 [expr {$middle + 0.9}] [expr {$high_bottom + 0.1}] \
+                rect via1 [expr {$middle + 0.9}] [expr {$high_bottom + 0.1}] \
                     [expr {$middle + 2.8}] [expr {$high_bottom + 1.945}]
             }
-            apply $rect m2 [expr {$middle - 2.8}] 0.5 [expr {$middle - 0.9}] $low_top
-            apply $rect m2 [expr {$middle + 0.9}] 0.5 [expr {$middle + 2.8}] \
+            rect m2 [expr {$middle - 2.8}] 0.5 [expr {$middle - 0.9}] $low_top
+            rect m2 [expr {$middle + 0.9}] 0.5 [expr {$middle + 2.8}] \
                 [expr {$high_bottom + 2.045}]
-            apply $rect via2 [expr {$middle - 2.8}] 0.5 [expr {$middle - 0.9}] \
+            rect via2 [expr {$middle - 2.8}] 0.5 [expr {$middle - 0.9}] \
                 [expr {$strap - 0.5}]
-            apply $rect via2 [expr {$middle + 0.9}] 0.5 [expr {$middle + 2.8}] \
+            rect via2 [expr {$middle + 0.9}] 0.5 [expr {$middle + 2.8}] \
                 [expr {$strap - 0.5}]
             lappend bars vdd [expr {$middle - 3.1}] [expr {$middle - 0.6}]
             lappend bars vddq [expr {$middle + 0.6}] [expr {$middle + 3.1}]
 
             # guard ring to the sheet
             set ring [expr {$center + $half}]
-            apply $rect via1 [expr {$middle - 3.0}] [expr {$ring - 0.255}] \
+            rect via1 [expr {$middle - 3.0}] [expr {$ring - 0.255}] \
                 [expr {$middle + 3.0}] [expr {$ring + 0.1}]
-            apply $rect m2 [expr {$middle - 3.0}] [expr {$ring - 0.255}] \
+            rect m2 [expr {$middle - 3.0}] [expr {$ring - 0.255}] \
                 [expr {$middle + 3.0}] [expr {$ring + 0.9}]
-            apply $rect via2 [expr {$middle - 3.0}] [expr {$ring + 0.3}] \
+            rect via2 [expr {$middle - 3.0}] [expr {$ring + 0.3}] \
                 [expr {$middle + 3.0}] [expr {$ring + 0.9}]
             set sheet_top [expr {max($sheet_top, $ring + 1.5)}]
             lappend joins [expr {$x - $gap}] [expr {$x + $slot}]
@@ -113,8 +109,8 @@ proc snare_bypass {x0 y0 group} {
             continue
         }
 
-        set drawn [apply $device sky130_fd_pr__cap_mim_m3_1 \
-            [list w $mim_width l $mim_length] $x $plate_bottom]
+        set drawn [device sky130_fd_pr__cap_mim_m3_1 \
+            [list w $mim_width l $mim_length] $x $plate_bottom corner]
         if {abs([lindex $drawn 0] - $unit_width) > 0.01 \
                 || abs([lindex $drawn 1] - $unit_height) > 0.01} {
             error "snare_bypass: MIM is $drawn, expected $unit_width x $unit_height"
@@ -124,9 +120,9 @@ proc snare_bypass {x0 y0 group} {
         set cap_bottom [expr {$plate_bottom + 0.2}]
 
         # top plate to the bar
-        apply $rect m4 [expr {$cap_left + 0.195}] 0.3 \
+        rect m4 [expr {$cap_left + 0.195}] 0.3 \
             [expr {$cap_right - 0.195}] [expr {$cap_bottom + 1.0}]
-        apply $rect via3 [expr {$cap_left + 1.6}] 0.4 \
+        rect via3 [expr {$cap_left + 1.6}] 0.4 \
             [expr {$cap_right - 0.5}] [expr {$strap - 0.4}]
         lappend bars $item [expr {$x + 1.4}] [expr {$x + $unit_width - 1.4}]
         lappend joins [expr {$x - $gap}] $x
@@ -137,28 +133,28 @@ proc snare_bypass {x0 y0 group} {
 
     # ---- vss sheet and end tabs ----------------------------------------------
     foreach {left end} [lrange $joins 2 end] {
-        apply $rect m3 $left $plate_bottom $end $sheet_top
+        rect m3 $left $plate_bottom $end $sheet_top
     }
-    apply $rect m3 0 0 $tab $plate_top
-    apply $rect m3 $right 0 $width $plate_top
+    rect m3 0 0 $tab $plate_top
+    rect m3 $right 0 $width $plate_top
 
     # substrate taps under the tabs
     foreach left [list 0.5 [expr {$right + 0.5}]] {
         set end [expr {$left + $tab - 1.0}]
         set y $plate_bottom
-        apply $rect psd $left $y $end [expr {$y + 1.0}]
-        apply $rect psc [expr {$left + 0.12}] [expr {$y + 0.12}] \
+        rect psd $left $y $end [expr {$y + 1.0}]
+        rect psc [expr {$left + 0.12}] [expr {$y + 0.12}] \
             [expr {$end - 0.12}] [expr {$y + 0.88}]
-        apply $rect li $left $y $end [expr {$y + 2.3}]
-        apply $rect m1 $left [expr {$y + 1.3}] $end [expr {$y + 3.4}]
-        apply $rect m2 $left [expr {$y + 2.4}] $end [expr {$y + 4.5}]
+        rect li $left $y $end [expr {$y + 2.3}]
+        rect m1 $left [expr {$y + 1.3}] $end [expr {$y + 3.4}]
+        rect m2 $left [expr {$y + 2.4}] $end [expr {$y + 4.5}]
         set left [expr {$left + 0.15}]
         set end [expr {$end - 0.15}]
-        apply $rect mcon $left [expr {$y + 1.45}] $end [expr {$y + 2.15}]
-        apply $rect via1 $left [expr {$y + 2.55}] $end [expr {$y + 3.25}]
-        apply $rect via2 $left [expr {$y + 3.65}] $end [expr {$y + 4.35}]
+        rect mcon $left [expr {$y + 1.45}] $end [expr {$y + 2.15}]
+        rect via1 $left [expr {$y + 2.55}] $end [expr {$y + 3.25}]
+        rect via2 $left [expr {$y + 3.65}] $end [expr {$y + 4.35}]
     }
-    dict set ports vss [list [expr {$x0 + $tab / 2.0}] [expr {$y0 + 0.2}] m3]
+    dict set ports vss [list [expr {$tab / 2.0}] 0.2 m3]
 
     # ---- bars along the lower edge -------------------------------------------
     # one bar a run
@@ -171,10 +167,9 @@ proc snare_bypass {x0 y0 group} {
         }
     }
     foreach {net left end} $runs {
-        apply $rect m3 $left 0 $end $strap
+        rect m3 $left 0 $end $strap
         if {$net in $outgoing && ![dict exists $ports $net]} {
-            dict set ports $net [list [expr {$x0 + ($left + $end) / 2.0}] \
-                [expr {$y0 + 0.2}] m3]
+            dict set ports $net [list [expr {($left + $end) / 2.0}] 0.2 m3]
         }
     }
 

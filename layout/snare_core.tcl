@@ -22,11 +22,14 @@ set core(vdd_trunk_rf)  8.0    ;# 54 mA: met5 over the driver, clear of C_F
 set core(vdd_strap)     8.0    ;# 54 mA: met4 + met5 above the RF chain
 set core(strap_clear)   1.0    ;# RF chain to the vdd strap
 
-# Channel tracks from the top down: a net's riser from the RF chain must meet
-# no riser of a track above it from the bias row, which the script checks.
-# fb, g1 and iref_mon leave at the left edge.
-set core(tracks)        {vg3 vcas3 vcas3r fb g1 vcasr vcas vg1 iref_mon}
+# Channel tracks from the top down, on met3. Risers from the RF chain come
+# down on met2 and those from the bias row go up on met4, so that the two
+# sides never meet and the tracks may take any order. fb, g1 and iref_mon
+# leave at the left edge.
+set core(tracks)        {fb g1 iref_mon vg1 vcas vcasr vg3 vcas3 vcas3r}
 set core(left_exits)    {fb g1 iref_mon}
+set core(riser_above)   0.4    ;# met2
+set core(riser_below)   0.6    ;# met4, wide enough for via3 cuts at both ends
 array set track_width   {fb 2.5 g1 2.5}
 array set riser_width   {fb 2.0 g1 1.0}
 
@@ -182,51 +185,53 @@ if {[catch {
         [dict get $rf width] + $core(out_reach) + $core(out_stub))}]
 
     # ---- channel -------------------------------------------------------------
-    # One met3 track a net, reached on met2 risers; a pin on met3 steps to
-    # met2 at the channel's edge
+    # One track a net. Below, met4 starts 0.4 um over the edge: the group's
+    # plates bring met4 up to its bars, and Magic takes them as unrelated
+    # metal (met4.5b).
     set risers {}
     foreach net $core(tracks) {
         lassign $track($net) low high
-        set half [expr {([info exists riser_width($net)] ? $riser_width($net) : 0.4) / 2.0}]
         set span [expr {$net in $core(left_exits) ? [list 0.0] : {}}]
         foreach block [list $rf $bias $group] side {above below below} {
             if {![dict exists $block $net]} continue
             lassign [dict get $block $net] x y layer
             if {$side eq "above"} {
-                set edge $rf_y
-                set step [expr {$rf_y - 1.0}]
-                set far [expr {$step + 0.5}]
-                set riser [list $low [expr {$layer eq "m2" ? $rf_y : $far}]]
+                set width [expr {[info exists riser_width($net)] ? $riser_width($net) : $core(riser_above)}]
+                set left [expr {$x - $width / 2.0}]
+                set right [expr {$x + $width / 2.0}]
+                if {$layer ne "m2"} {
+                    error "pin $net of the RF chain is on $layer, not on met2"
+                }
+                rect m2 $left $low $right $rf_y
+                stack $left $low $right $high m2 m3
+                lappend risers [list m2 $net $left $right $low $rf_y]
             } else {
-                set edge $channel_y
-                set step [expr {$channel_y + 1.0}]
-                set far [expr {$step - 0.5}]
-                set riser [list [expr {$layer eq "m2" ? $channel_y : $far}] $high]
+                if {$layer ne "m3"} {
+                    error "pin $net of the bias row is on $layer, not on met3"
+                }
+                set left [expr {$x - $core(riser_below) / 2.0}]
+                set right [expr {$x + $core(riser_below) / 2.0}]
+                rect m3 $left $channel_y $right [expr {$channel_y + 1.0}]
+                stack $left [expr {$channel_y + 0.4}] $right [expr {$channel_y + 1.0}] m3 m4
+                rect m4 $left [expr {$channel_y + 0.4}] $right $high
+                stack $left $low $right $high m3 m4
+                lappend risers [list m4 $net $left $right [expr {$channel_y + 0.4}] $high]
             }
-            if {$layer eq "m3"} {
-                rect m3 [expr {$x - $half}] $edge [expr {$x + $half}] $step
-                stack [expr {$x - $half}] $step [expr {$x + $half}] $far m3 m2
-            } elseif {$layer ne "m2"} {
-                error "pin $net of a part is on $layer, not on met2 or met3"
-            }
-            rect m2 [expr {$x - $half}] [lindex $riser 0] [expr {$x + $half}] [lindex $riser 1]
-            stack [expr {$x - $half}] $low [expr {$x + $half}] $high m2 m3
-            lappend risers [list $net [expr {$x - $half}] [expr {$x + $half}] {*}$riser]
-            lappend span [expr {$x - $half}] [expr {$x + $half}]
+            lappend span $left $right
         }
         set ends [lsort -real $span]
         rect m3 [lindex $ends 0] $low [lindex $ends end] $high
     }
 
-    # Risers of two nets must not meet: a riser from the RF chain above a
-    # riser from below that reaches a higher track
+    # risers of two nets on one layer must not meet
     foreach one $risers {
-        lassign $one net left right low high
+        lassign $one layer net left right low high
         foreach other $risers {
-            lassign $other net_b left_b right_b low_b high_b
-            if {$net_b eq $net || $low_b > $high + 0.3 || $high_b < $low - 0.3} continue
-            if {$left_b < $right + 0.3 && $right_b > $left - 0.3} {
-                error "channel risers of $net and $net_b meet at x = $left: reorder core(tracks)"
+            lassign $other layer_b net_b left_b right_b low_b high_b
+            if {$layer_b ne $layer || $net_b eq $net} continue
+            if {$low_b < $high + 0.3 && $high_b > $low - 0.3 \
+                    && $left_b < $right + 0.3 && $right_b > $left - 0.3} {
+                error "channel risers of $net and $net_b meet at x = $left"
             }
         }
     }
@@ -236,17 +241,23 @@ if {[catch {
     # along the strap and the column at the left edge, and down the leg on
     # the group's left tab onto the supply row's sheet.
 
-    # CB1's top plate, and the gap in the strap's met5 where the vdd trunk rises
+    # CB1's top plate, the vdd trunk right of C_F, and the gap in the strap's
+    # met5 where the trunk rises
     set plate_left [expr {$bypass_size(supply_tab) + 0.395}]
     set plate_right [expr {$bypass_size(supply_tab) + $bypass_size(supply_width) + 0.005}]
-    set trunk_right [expr {$plate_right - 0.5}]
+    set tongue_right [expr {$plate_right - 0.5}]
+    set tongue_left [expr {$tongue_right - $core(vdd_tongue)}]
+    lassign [dict get $rf cf_edge] cf_right
+    set trunk_right [expr {max($tongue_right, $cf_right + 1.0 + $core(vdd_trunk_rf))}]
     set trunk_left [expr {$trunk_right - $core(vdd_trunk)}]
-    set tongue_left [expr {$trunk_right - $core(vdd_tongue)}]
     set gap_left [expr {$trunk_left - 2.0}]
     set gap_right [expr {$trunk_right + 2.0}]
     lassign [dict get $bias vdd] x y layer
     if {$tongue_left < $plate_left + 0.5 || $x < $plate_left + 1.5 || $x > $plate_right - 1.5} {
         error "CB1's top plate is too narrow for the vdd tongue and the bias block's drop"
+    }
+    if {$gap_right > [dict get $group x] - 1.0} {
+        error "the vdd trunk right of C_F reaches the group's vss leg"
     }
 
     # column to the strap
@@ -294,8 +305,9 @@ if {[catch {
 
     # ---- vdd -----------------------------------------------------------------
     # The RF chain's trunk starts from a met4 tongue of CB1's plate in the row
-    # gap, because via4 may not sit on the plate's contact. Over the RF chain
-    # it narrows to the right, clear of C_F.
+    # gap, because via4 may not sit on the plate's contact. A larger C_F moves
+    # the trunk right of the plate: 3.6 um of met4 and met5 along the row gap
+    # carry 61 mA. Over the RF chain the trunk narrows to its right edge.
 
     # bias block's drop
     lassign [dict get $bias vdd] x y layer
@@ -305,28 +317,27 @@ if {[catch {
     stack [expr {$x - 0.6}] $stack_bottom [expr {$x + 0.6}] $stack_top $layer m4
     rect m4 [expr {$x - 1.0}] [expr {$supply_top - 5.0}] [expr {$x + 1.0}] $stack_top
 
-    # tongue and trunk
-    rect m4 $tongue_left [expr {$supply_top - 5.0}] $trunk_right [expr {$row_y - 0.5}]
+    # tongue on the plate, met4 and met5 along the row gap to the trunk
+    rect m4 $tongue_left [expr {$supply_top - 5.0}] $tongue_right [expr {$row_y - 0.5}]
     stack $tongue_left [expr {$supply_top + 0.6}] $trunk_right [expr {$row_y - 0.8}] m4 m5
     rect m5 $trunk_left [expr {$supply_top + 0.6}] $trunk_right $rf_y
     set trunk_rf [expr {$trunk_right - $core(vdd_trunk_rf)}]
-    lassign [dict get $rf cf_edge] x y layer
-    if {$trunk_rf < $x} {
-        puts "snare_core: the vdd trunk passes [format %.2f [expr {$x - $trunk_rf}]] um over C_F"
-    }
     rect m5 $trunk_rf $rf_y $trunk_right $vdd_high
 
-    # strap over the RF chain to the last vdd pin, the pins stacked onto it
-    set strap_right [expr {$trunk_right}]
+    # strap over the RF chain from the trunk to both vdd pins, the pins
+    # stacked onto it
+    set strap_left $trunk_rf
+    set strap_right $trunk_right
     foreach pin {vdd_l2 vdd_ld3} {
         lassign [dict get $rf $pin] x y layer width
         set left [expr {$x - $width / 2.0}]
         set right [expr {$x + $width / 2.0}]
         rect m3 $left $rf_top $right $core_top
         stack $left [expr {$vdd_low + 0.3}] $right [expr {$vdd_high - 0.3}] m3 m5
+        set strap_left [expr {min($strap_left, $left)}]
         set strap_right [expr {max($strap_right, $right)}]
     }
-    stack $trunk_rf $vdd_low $strap_right $vdd_high m4 m5
+    stack $strap_left $vdd_low $strap_right $vdd_high m4 m5
 
     # ---- pins at the core's edges --------------------------------------------
     # pads to the upper edge under the strap

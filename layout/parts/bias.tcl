@@ -335,6 +335,8 @@ proc snare_bias {} {
         }
     }
     set array_top [dict get $drawn top]
+    set array_vbp [lindex $spans 0]
+    set array_vbn [dict get $drawn gates top]
     rect m1 $array_left [expr {$array_top - 0.115}] $array_right [expr {$array_top + 0.115}]
 
     # ---- band: start-up, MS3 and MS2 on the array, MS1 above -----------------
@@ -463,8 +465,8 @@ proc snare_bias {} {
     # band's drops to H
     foreach {net x pin} [list \
             vdd $line(vdd) [lindex [dict get $ms1 levels] 0] \
-            vbn $line(vbn) [dict get $ms2 gates bottom] \
-            vbp $line(vbp) [lindex [dict get $ms3 levels] 0] \
+            vbn $line(vbn) $array_vbn \
+            vbp $line(vbp) $array_vbp \
             iref_mon $line(iref_mon) [lindex [dict get $mnmc levels] 1] \
             vdd $line(vdd_mnmc) [dict get $mnmc gates top] \
             vcas3r $line(vcas3r) [lindex [dict get $mg levels] 0] \

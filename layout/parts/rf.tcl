@@ -13,6 +13,8 @@ set rf_size(m1_fingers)       74               ;# I1 5.9 mA at 80 uA a finger
 set rf_size(m2_fingers)       74               ;# cascode, same as M1
 set rf_size(m3_fingers)       256              ;# I3 24.6 mA at 96 uA a finger
 set rf_size(m4_fingers)       256              ;# cascode, same as M3
+set rf_size(m1u_fingers)      1                ;# M1u, the unit of M1
+set rf_size(m3u_fingers)      1                ;# M3u, the unit of M3
 set rf_size(cin)              {30.0 30.0 4}    ;# CIN 7.3 pF
 set rf_size(cf)               {24.5 24.5 1}    ;# C_F 0.40 pF in the feedback
 set rf_size(cint)             {20.0 20.0 4}    ;# CINT 3.2 pF
@@ -216,12 +218,13 @@ proc rf_mims {size x y} {
             [expr {$y + $length + 0.005}]]]
 }
 
-# Bias feed and the stacked replica unit beside a cascode pair. The feed runs
-# from the lower row's right join (bottom head) to the replica's gate line
-# (top head). The pair's own cascode line and the replica's leave on met2
-# risers to the lower edge, as does the gate line. Returns the risers' centres
-# and the right edge.
-proc rf_replicas {pair feed_length} {
+# Bias feed and the stacked replica beside a cascode pair. The feed runs from
+# the lower row's right join (bottom head) to the replica's gate line (top
+# head). The pair's own cascode line and the replica's leave on met2 risers to
+# the lower edge, as does the gate line. Between the line's riser and the feed
+# a 0.8 um slot is left for a drop onto the lower row's right join. Returns
+# the risers' centres and the right edge.
+proc rf_replicas {pair feed_length fingers} {
     lassign $pair lower upper
     set row_y [dict get $lower y]
     set upper_y [dict get $upper y]
@@ -230,7 +233,7 @@ proc rf_replicas {pair feed_length} {
     set high [expr {[dict get $lower high] - $row_y}]
 
     # feed, bottom head on the lower row's right join
-    set feed_x [expr {$right + 1.2}]
+    set feed_x [expr {$right + 2.0}]
     set feed [rf_bank sky130_fd_pr__res_high_po_0p69 $feed_length 1 1 $feed_x [expr {$row_y + 0.66}]]
     lassign [lindex [dict get $feed heads] 0] feed_low feed_high
     rect m1 [expr {[dict get $lower right] + 0.15}] [expr {$row_y + 1.2}] \
@@ -244,7 +247,7 @@ proc rf_replicas {pair feed_length} {
 
     # replica unit under its cascode unit
     set unit_x [expr {$feed_x + 2.7}]
-    set unit [rf_row 1 $unit_x $row_y 1]
+    set unit [rf_row $fingers $unit_x $row_y 1]
     set cascode [rf_row 1 $unit_x $upper_y 0]
     set unit_right [dict get $unit right]
     set pad_left [expr {$unit_x + 0.91}]
@@ -261,13 +264,13 @@ proc rf_replicas {pair feed_length} {
         [expr {$upper_y + $low + 0.2}]
     rect m1 $pad_left [expr {$upper_y + $high - 0.23}] $pad_right [expr {$upper_y + $high + 0.07}]
 
-    # gate line: the unit's gate, the cascode unit's drain plate and the
+    # gate line: the unit's gate bars, the cascode unit's drain plate and the
     # feed's top head, on a met1 column right of the units
     set gate_left [expr {$unit_right + 0.15}]
     set gate_right [expr {$unit_right + 0.55}]
     set gate_top [expr {[lindex $feed_high 3] + 0.1}]
     rect m1 $pad_left [expr {$row_y + $low}] $gate_right [expr {$row_y + $low + 0.23}]
-    rect m1 $pad_left [expr {$row_y + $high - 0.23}] $pad_right [expr {$row_y + $high + 0.07}]
+    rect m1 $pad_left [expr {$row_y + $high - 0.23}] $gate_right [expr {$row_y + $high}]
     rect m1 $gate_left [expr {$row_y - 1.2}] $gate_right $gate_top
     rect m2 [expr {$feed_x - 0.1}] [expr {[dict get $cascode middle] + 0.2}] \
         [expr {$unit_right + 0.6}] $gate_top
@@ -280,7 +283,7 @@ proc rf_replicas {pair feed_length} {
     # the units' common node between them, and vss under the unit
     rect m2 [expr {$unit_x + 0.2}] [expr {[dict get $unit middle] + 0.2}] \
         [expr {$unit_right - 0.2}] [expr {[dict get $cascode middle] - 0.2}]
-    return [dict create line $line replica_line $replica_line \
+    return [dict create line $line replica_line $replica_line slot [expr {$right + 0.75}] \
         gate_line [expr {($gate_left + $gate_right) / 2.0}] right $gate_right \
         vss_plate [list [expr {$unit_x + 0.2}] [expr {$unit_right - 0.2}] \
             [expr {[dict get $unit middle] - 0.2}]]]
@@ -325,7 +328,8 @@ proc snare_rf {} {
     rect m4 [expr {$cin_right - 1.0}] $band_low $fb_right $band_high
     rect via3 [expr {$fb_left + 0.1}] [expr {$band_low + 0.1}] \
         [expr {$fb_right - 0.1}] [expr {$band_high - 0.1}]
-    apply $port fb m3 [expr {($fb_left + $fb_right) / 2.0}] 0.0
+    stack $fb_left 0.0 $fb_right 1.0 m3 m2
+    apply $port fb m2 [expr {($fb_left + $fb_right) / 2.0}] 0.0
 
     # R_GS: units stacked, g1i heads (bottom) to M1's gate, g1 heads (top)
     # to the lower edge on met2
@@ -415,7 +419,7 @@ proc snare_rf {} {
     lappend upper_tabs d2 m2m3 [expr {$rd_x - 1.0 - $d2_tab}] [expr {$rd_x - 1.0}] [expr {$d2_top - 1.0}]
 
     # feed and replicas M1u under M2u
-    set replicas [rf_replicas $pair [lindex $driver_feed 0]]
+    set replicas [rf_replicas $pair [lindex $driver_feed 0] $m1u_fingers]
     apply $port vcas m2 [dict get $replicas line] 0.0
     apply $port vcasr m2 [dict get $replicas replica_line] 0.0
     apply $port vg1 m2 [dict get $replicas gate_line] 0.0
@@ -469,10 +473,12 @@ proc snare_rf {} {
     rect via2 [expr {$stage_x + 0.6}] [expr {$row_y - 0.9}] [expr {[dict get $m3 right] - 0.6}] \
         [expr {$row_y - 0.1}]
 
-    # vss plate and its tab down to the lower edge at M3's left end; c3; dout
+    # vss plate and its tab down to the lower edge under M3's middle, so that
+    # each half of the plate carries half of I3; c3; dout
+    set stage_middle [expr {($stage_x + $stage_right) / 2.0}]
     rect m3 $plate_left $rail_low $plate_right [expr {[dict get $m3 middle] - 0.2}]
-    rect m3 $plate_left 0.0 [expr {$plate_left + $vss_tab}] $rail_low
-    apply $port vss m3 [expr {$plate_left + $vss_tab / 2.0}] 0.0
+    rect m3 [expr {$stage_middle - $vss_tab / 2.0}] 0.0 [expr {$stage_middle + $vss_tab / 2.0}] $rail_low
+    apply $port vss m3 $stage_middle 0.0
     rect m3 $plate_left [expr {[dict get $m3 middle] + 0.2}] $plate_right \
         [expr {[dict get $m4 middle] - 0.2}]
     set dout_high [expr {[dict get $m4 top] + $dout_plate}]
@@ -483,7 +489,7 @@ proc snare_rf {} {
     # upper heads, the dout tab beside it
     lassign $rld rld_length rld_units
     set bank_width [expr {$rld_units * 6.21 - 0.48}]
-    set rld_x [expr {($stage_x + $stage_right + $dout_tab + 1.5 - $bank_width) / 2.0}]
+    set rld_x [expr {$stage_middle + ($dout_tab + 1.5 - $bank_width) / 2.0}]
     set bank [rf_bank sky130_fd_pr__res_high_po_5p73 $rld_length $rld_units $rld_units \
         $rld_x [expr {$dout_high - 2.2}]]
     lassign [lindex [dict get $bank heads] 0] low high
@@ -495,7 +501,19 @@ proc snare_rf {} {
     set height [expr {max($height, [lindex $high 3] + 2.5)}]
 
     # feed and replicas M3u under M4u
-    set replicas [rf_replicas $pair [lindex $stage_feed 0]]
+    set replicas [rf_replicas $pair [lindex $stage_feed 0] $m3u_fingers]
+
+    # g3 also reaches M3's right join, on a met4 strap over the vss plate and
+    # a drop in the replicas' slot, so that the gate bars are fed from both
+    # ends: fed from one end, 125 um of them would put about 11 ohm in series
+    # with the gate
+    set slot [dict get $replicas slot]
+    set strap_low [expr {$row_y + 0.35}]
+    set strap_high [expr {$row_y + 2.35}]
+    rect m4 $g3_left $strap_low [expr {$slot + 0.8}] $strap_high
+    rect via3 [expr {$g3_left + 0.1}] [expr {[dict get $m3 low] + 0.1}] \
+        [expr {$g3_right - 0.1}] [expr {$strap_high - 0.1}]
+    stack $slot [expr {$row_y + 1.25}] [expr {$slot + 0.8}] $strap_high m4 m1
     apply $port vcas3 m2 [dict get $replicas line] 0.0
     apply $port vcas3r m2 [dict get $replicas replica_line] 0.0
     apply $port vg3 m2 [dict get $replicas gate_line] 0.0

@@ -104,7 +104,7 @@ proc rf_cascode {lower upper x y} {
 
 # Strip teeth on met2, each from its strip onto a met3 plate through three
 # via2 cuts: sources down, drains up. A strip of M3 or M4 carries two fingers,
-# 0.34 mA at ff_hot, more than a via1 cut takes (0.29 mA), so each gets four
+# 0.34 mA at ff_hot, more than a via1 cut takes (0.29 mA), so each gets five
 # cuts from its own end. The teeth overlap no more than the cuts need, because
 # their side capacitance loads the drain. The via1 run starts 0.12 um in from
 # the strip end: from 0.05 to 0.09 um Magic flags via.5a against the
@@ -293,17 +293,14 @@ proc rf_replicas {pair feed_length fingers} {
 # Draws CIN, C_F, R_F, R_GS, M1 and M2 with R_D, the driver's feed and
 # replicas, CINT, M3 and M4 with R_LD, the stage's feed and replicas, and COUT,
 # with the lower-left corner at the origin. Returns NET -> {x y layer} for every
-# outgoing net (vdd_l2 and vdd_ld3 are the two vdd pins), plus width and height.
+# outgoing net, the tabs at the upper edge with their width (vdd_l2 and vdd_ld3
+# are the two vdd pins), C_F's right edge, and the width and height.
 proc snare_rf {} {
     global rf_size
     foreach key [array names rf_size] {
         set $key $rf_size($key)
     }
     set ports [dict create]
-    set port {{net layer x y} {
-        upvar 1 ports ports
-        dict set ports $net [list $x $y $layer]
-    }}
 
     # Distances: met3 of another net stays 1.34 um from a MIM (capm.11); a
     # top plate leaves on met4 and lands on met3 that far out
@@ -320,7 +317,7 @@ proc snare_rf {} {
     set cin [rf_mims $cin 0.0 0.0]
     set cin_right [dict get $cin width]
     set height [dict get $cin height]
-    apply $port rfin m3 0.0 [expr {[dict get $cin sheet_top] / 2.0}]
+    dict set ports rfin [list 0.0 [expr {[dict get $cin sheet_top] / 2.0}] m3]
     set band_low [dict get $cin band_low]
     set band_high [dict get $cin band_high]
     set fb_left [expr {$cin_right + 0.6}]
@@ -329,7 +326,7 @@ proc snare_rf {} {
     rect via3 [expr {$fb_left + 0.1}] [expr {$band_low + 0.1}] \
         [expr {$fb_right - 0.1}] [expr {$band_high - 0.1}]
     stack $fb_left 0.0 $fb_right 1.0 m3 m2
-    apply $port fb m2 [expr {($fb_left + $fb_right) / 2.0}] 0.0
+    dict set ports fb [list [expr {($fb_left + $fb_right) / 2.0}] 0.0 m2]
 
     # R_GS: units stacked, g1i heads (bottom) to M1's gate, g1 heads (top)
     # to the lower edge on met2
@@ -350,13 +347,14 @@ proc snare_rf {} {
     set g1i_low [lindex [dict get $bank heads] 0 0 1]
     set g1i_high [lindex [dict get $bank heads] end 0 3]
     rect m2 $g1_left 0.0 $g1_right [expr {$rgs_top - 0.2}]
-    apply $port g1 m2 [expr {($g1_left + $g1_right) / 2.0}] 0.0
+    dict set ports g1 [list [expr {($g1_left + $g1_right) / 2.0}] 0.0 m2]
 
     # C_F above R_GS, its bottom plate on the fb strap
     set cf_x [expr {$fb_right + 1.4}]
     set cf_y [expr {$rgs_top + 1.0}]
     set cap [rf_mims $cf $cf_x $cf_y]
     set cf_right [expr {$cf_x + [dict get $cap width]}]
+    dict set ports cf_edge [list $cf_right $cf_y m4]
     rect m3 $fb_left 0.0 $fb_right [expr {max($band_high, $cf_y + 2.0)}]
     rect m3 $fb_right $cf_y [expr {$cf_x + 1.0}] [expr {$cf_y + 2.0}]
 
@@ -420,12 +418,11 @@ proc snare_rf {} {
 
     # feed and replicas M1u under M2u
     set replicas [rf_replicas $pair [lindex $driver_feed 0] $m1u_fingers]
-    apply $port vcas m2 [dict get $replicas line] 0.0
-    apply $port vcasr m2 [dict get $replicas replica_line] 0.0
-    apply $port vg1 m2 [dict get $replicas gate_line] 0.0
+    dict set ports vcas [list [dict get $replicas line] 0.0 m2]
+    dict set ports vcasr [list [dict get $replicas replica_line] 0.0 m2]
+    dict set ports vg1 [list [dict get $replicas gate_line] 0.0 m2]
     lappend vss_plates {*}[dict get $replicas vss_plate]
     set driver_end [expr {[dict get $replicas right] + 1.5}]
-    dict set ports cf_edge [list $cf_right $cf_y m4]
 
     # ---- interstage: CINT, bottom plate d3, top plate g3 ---------------------
     set cint_x $driver_end
@@ -478,7 +475,7 @@ proc snare_rf {} {
     set stage_middle [expr {($stage_x + $stage_right) / 2.0}]
     rect m3 $plate_left $rail_low $plate_right [expr {[dict get $m3 middle] - 0.2}]
     rect m3 [expr {$stage_middle - $vss_tab / 2.0}] 0.0 [expr {$stage_middle + $vss_tab / 2.0}] $rail_low
-    apply $port vss m3 $stage_middle 0.0
+    dict set ports vss [list $stage_middle 0.0 m3]
     rect m3 $plate_left [expr {[dict get $m3 middle] + 0.2}] $plate_right \
         [expr {[dict get $m4 middle] - 0.2}]
     set dout_high [expr {[dict get $m4 top] + $dout_plate}]
@@ -514,9 +511,9 @@ proc snare_rf {} {
     rect via3 [expr {$g3_left + 0.1}] [expr {[dict get $m3 low] + 0.1}] \
         [expr {$g3_right - 0.1}] [expr {$strap_high - 0.1}]
     stack $slot [expr {$row_y + 1.25}] [expr {$slot + 0.8}] $strap_high m4 m1
-    apply $port vcas3 m2 [dict get $replicas line] 0.0
-    apply $port vcas3r m2 [dict get $replicas replica_line] 0.0
-    apply $port vg3 m2 [dict get $replicas gate_line] 0.0
+    dict set ports vcas3 [list [dict get $replicas line] 0.0 m2]
+    dict set ports vcas3r [list [dict get $replicas replica_line] 0.0 m2]
+    dict set ports vg3 [list [dict get $replicas gate_line] 0.0 m2]
     lappend vss_plates {*}[dict get $replicas vss_plate]
     set stage_end [dict get $replicas right]
 
@@ -544,7 +541,7 @@ proc snare_rf {} {
     rect via3 [expr {$out_left + 0.1}] [expr {$band_low + 0.1}] \
         [expr {$width - 0.1}] [expr {$band_high - 0.1}]
     rect m3 $out_left [expr {$band_low - 1.5}] $width [expr {$band_high + 1.5}]
-    apply $port out m3 $width [expr {($band_low + $band_high) / 2.0}]
+    dict set ports out [list $width [expr {($band_low + $band_high) / 2.0}] m3]
 
     # ---- tabs to the upper edge ----------------------------------------------
     # A tab on m2m3 rises on met2 and steps to met3 in its last 2 um

@@ -5,25 +5,30 @@ transmitters, 3.1 to 4.8 GHz, on SKY130 (nfet_01v8, pfet_01v8, res_high_po, cap_
 from a 1.62-1.98 V supply over -40 to 85 C, driven from 50 ohm into 50 ohm. It is a
 two-stage amplifier: a cascode common-source driver whose RF/CF shunt feedback enters
 *ahead of* the gate inductor LG1, with an L2/L3 peaking divider at the cascode drain; an RC
-interstage; and a common-source power stage with a shunt-peaking load and a series LC
-output match. Both stages draw their bias from a beta-multiplier constant-gm reference on
-the same res_high_po as the gain- and match-setting resistors, copied by cascoded mirrors
-into replicas held at their RF devices' drain voltages, so that gm x R, and with it gain and
-input resistance, holds over process and temperature without trim. The five inductors are
-lumped models of Q = 10 at 4 GHz outside the core.
+interstage; and a cascode power stage (M3 under M4) with a shunt-peaked load and a series
+LC output match. The drain currents flow through the inductors L2 and LD3, so no DC drops
+across a resistor whose product with gm sets a figure, and the cascode's source voltage Vs4,
+set by a bias that rises with the supply, splits the supply between M3's headroom and M4's
+stress. Both stages draw their bias from a beta-multiplier constant-gm reference on the same
+res_high_po as the gain- and match-setting resistors, copied by cascoded mirrors into stacked
+replicas held at their RF devices' drain voltages, so that gm x R, and with it gain and input
+resistance, holds over process and temperature without trim. The five inductors are lumped
+models of Q = 10 at 4 GHz outside the core.
 
 ```
-                                 vdd                          vdd
-                                  |                            |
-                                 L2*                          R_D3    +----------+    +-------------+
-                                 d2r                         doutr    | bias_ref |--->| bias_mirror |--> vg1 vcas vg3
-                                  |                           LD3*    | + start  |    | cascoded    |--> iref_mon
-                                 R_D                           |      +----------+    +-------------+
-                                  |                            |
-rfin -CIN- fb -LG1*- g1 -[M1+M2]- d2 -L3*- d3 -CINT- g3 -[M3]- dout -COUT- out -LOUT*- rfout
-           |                               |
-           +--------- CF -- R_F -----------+     feedback enters ahead of LG1
-   * external lumped inductor, Q = 10 at 4 GHz; everything else is inside snare_core
+                        vdd   vdd                       vdd    vdd
+                         |     |                         |      |      +----------+    +-------------+
+                        L2*   R_D                       LD3*   R_LD    | bias_ref |--->| bias_mirror |--> vg1 vcas
+                         |     |                         |      |      | + start  |    | stacked     |--> vg3 vcas3
+                         +--+--+                         +--+---+      +----------+    | replicas    |--> iref_mon
+                            |                               |                          +-------------+
+rfin -CIN- fb -LG1*- g1 -[M1+M2]- d2 -L3*- d3 -CINT- g3 -[M3+M4]- dout -COUT- out -LOUT*- rfout
+           |        vg1    vcas            |        vg3  vcas3                 |
+           +--------- CF -- R_F -----------+                                  R_SH
+                                                                               |
+   feedback enters ahead of LG1                                               vss
+   * external lumped inductor, Q = 10 at 4 GHz; L2 and LD3 return to vdd pins of the core;
+     everything else is inside snare_core
 ```
 
 ## Results
@@ -70,6 +75,7 @@ make touchstone  # build/touchstone/snare_band_<corner>.s2p, the extracted two-p
 make datasheet   # the datasheet's plots in doc/img and its tables in doc/tables.rst
 make readme      # the table of results above, from the last `make test`
 make crossings   # results/crossings.csv: every row at the five corners and five crossings
+make p1db        # results/p1db.csv: the extracted core at its output 1-dB compression point
 make png         # doc/img/layout.png from the GDS ($PYTHON_EXE with the klayout module)
 ```
 
@@ -140,10 +146,15 @@ writes `results/crossings.csv`, a line for each row and corner with its figure, 
 netlist and status, misses included. A crossing that misses a row stays in
 `signoff/pending`.
 
+`make p1db` drives the extracted core at 4 GHz to its output 1-dB compression point at
+each corner and writes `results/p1db.csv` with the OP1dB of the transistors and the peak
+Vds of M2 and M4 there; these are information, gated by no row, since above 2 dBm out the
+stress grows.
+
 The planted faults are caught at all five corners: F1 (the start-up device's drain on vbn,
-in the schematic and the layout) by ref_start and main, F2 (the R3 replica's feed resistor
-as two units in series, in both) by i3_ratio and by op1db on the model, and F3 (a mirror
-unit's drain strapped to the other output, in the layout alone) by LVS.
+in the schematic and the layout) by ref_start and main, F2 (the R3 replica's unit M3u drawn
+as two fingers, in both) by i3_ratio and by op1db on the model, and F3 (a mirror unit's
+drain strapped to the other output, in the layout alone) by LVS.
 
 ## Layout
 
@@ -167,7 +178,8 @@ rfmeas/     measurement code: wrdata reader, S-parameters, group delay, mu, DFT,
             the model's fit, Touchstone writer, the sign-off run's rows and figures
 signoff/    snare_band.toml (kind models), snare_core.toml (kind analog), the locked
             snare_band.limits.toml, pending
-results/    compression_sweep.csv (make sweep), crossings.csv (make crossings)
+results/    compression_sweep.csv (make sweep), crossings.csv (make crossings), p1db.csv
+            (make p1db)
 crossings/  crossings.toml, the sign-off configuration with the five corner crossings added
 tests/      pytest suite; cases/ inputs the project writes itself; faults/ planted faults
 doc/        datasheet.rst with tables.rst and tables.py (which also writes the README's table),

@@ -19,13 +19,17 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 OPERATING = (
     ("sp", "iref_ua", "I_ref (uA)"), ("sp", "i1_ma", "I1 (mA)"), ("sp", "i3_ma", "I3 (mA)"),
     ("startup", "power_mw", "idle power (mW)"), ("comp", "pdc_mw", "power at 2 dBm out (mW)"),
-    ("comp", "op_vdd_v", "core vdd (V)"), ("sp", "zvdd_max_ohm", "supply impedance, peak (ohm)"),
+    ("comp", "op_vdd_v", "core vdd (V)"), ("comp", "op_vs4_v", "Vs4 (V)"),
+    ("comp", "op_vdsat3_v", "Vdsat of M3 (V)"), ("comp", "op_vdsat4_v", "Vdsat of M4 (V)"),
+    ("comp", "op_vds2_v", "Vds of M2 (V)"), ("comp", "vds4_peak_v", "peak Vds of M4 at 2 dBm out (V)"),
+    ("sp", "zvdd_max_ohm", "supply impedance, peak (ohm)"),
     ("loop", "ugf_mhz", "bias loop crossover (MHz)"),
 )
 MODEL = (
     ("model", "s21_model_db", "model S21 at 4 GHz (dB)"),
     ("model", "s21_ext_db", "extracted S21 at 4 GHz (dB)"),
     ("model", "s21_sch_less_ext_db", "schematic less extracted S21 (dB)"),
+    ("model", "fp1_ghz", "driver pole fp1 (GHz)"), ("model", "fp2_ghz", "power-stage pole fp2 (GHz)"),
     ("model", "op1db_dbm", "OP1dB (dBm)"), ("model", "psat_dbm", "Psat (dBm)"),
     ("model", "pae_p1db_pct", "PAE at OP1dB (%)"),
 )

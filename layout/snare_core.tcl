@@ -4,7 +4,7 @@
 
 # ---- floorplan ---------------------------------------------------------------
 # distances in um
-set core(row_gap)       5.0    ;# supply row to bias row; vdd drop 1.34 um clear of CB1
+set core(row_gap)       6.0    ;# supply row to bias row, the vdd bar between
 set core(block_gap)     4.0    ;# between the blocks of the bias row
 set core(column)        7.9    ;# vss column along the left edge, its right side
 set core(track)         0.8    ;# channel tracks on met3
@@ -12,14 +12,14 @@ set core(track_space)   0.5
 set core(out_reach)     2.0    ;# out stub clear of COUT (capm.11)
 set core(out_stub)      4.0    ;# out up to the top edge
 
-# Supply paths for I3 + I1 at ff_hot (44 mA and 10 mA) against the kit's limits
-# at 90 C: met3 and met4 6.8 mA/um, met5 10.17 mA/um, via3 0.48 mA and via4
-# 2.49 mA a cut
-set core(vss_strap)     8.0    ;# 54 mA: met4 + met5 under the RF chain, met3 + met4 at the trunk
-set core(vdd_tongue)    28.0   ;# 54 mA: met4 off CB1's plate, 34 via4 in the row gap
-set core(vdd_trunk)     28.0   ;# 54 mA: met5 from CB1 up to the RF chain
-set core(vdd_trunk_rf)  8.0    ;# 54 mA: met5 over the driver, clear of C_F
-set core(vdd_strap)     8.0    ;# 54 mA: met4 + met5 above the RF chain
+# Supply paths for I3 + I1 at the hot fast corners (51 mA and 10 mA) against
+# the kit's limits at 90 C: met3 and met4 6.8 mA/um, met5 10.17 mA/um, via3
+# 0.48 mA and via4 2.49 mA a cut
+set core(vss_strap)     8.0    ;# 61 mA: met4 + met5 under the RF chain, met3 + met4 at the trunk
+set core(vdd_tongue)    28.0   ;# 61 mA: met4 off CB1's plate, 51 via4 in the row gap
+set core(vdd_trunk)     28.0   ;# 61 mA: met5 from the row gap up to the RF chain
+set core(vdd_trunk_rf)  8.0    ;# 61 mA: met5 over the driver, clear of C_F
+set core(vdd_strap)     8.0    ;# 61 mA: met4 + met5 above the RF chain
 set core(strap_clear)   1.0    ;# RF chain to the vdd strap
 
 # Channel tracks from the top down, on met3. Risers from the RF chain come
@@ -253,8 +253,11 @@ if {[catch {
     set gap_left [expr {$trunk_left - 2.0}]
     set gap_right [expr {$trunk_right + 2.0}]
     lassign [dict get $bias vdd] x y layer
-    if {$tongue_left < $plate_left + 0.5 || $x < $plate_left + 1.5 || $x > $plate_right - 1.5} {
-        error "CB1's top plate is too narrow for the vdd tongue and the bias block's drop"
+    if {$tongue_left < $plate_left + 0.5} {
+        error "CB1's top plate is too narrow for the vdd tongue"
+    }
+    if {$x < $tongue_left + 1.0 || $x > $trunk_right - 1.0} {
+        error "the bias block's vdd drop misses the vdd bar in the row gap"
     }
     if {$gap_right > [dict get $group x] - 1.0} {
         error "the vdd trunk right of C_F reaches the group's vss leg"
@@ -280,8 +283,15 @@ if {[catch {
         [expr {$channel_y - 0.4}] m3 m4
     stack $leg_left [expr {$supply_top + 0.5}] $leg_right $strap_top m4 m5
 
+    # R_SH's column onto the strap
+    lassign [dict get $rf vss_shunt] x y layer width
+    set shunt_left [expr {$x - $width / 2.0}]
+    set shunt_right [expr {$x + $width / 2.0}]
+    rect m3 $shunt_left [expr {$strap_bottom + 0.3}] $shunt_right $rf_y
+    stack $shunt_left [expr {$strap_bottom + 0.5}] $shunt_right [expr {$strap_top - 0.5}] m3 m4
+
     # strap, met3 and met4 where the trunk crosses
-    set strap_end [expr {max($tab_right, $leg_right)}]
+    set strap_end [expr {max($tab_right, $leg_right, $shunt_right)}]
     rect m4 0.0 $strap_bottom $strap_end $strap_top
     stack 0.0 $strap_bottom [expr {min($strap_end, $gap_left)}] $strap_top m4 m5
     if {$strap_end > $gap_right + 2.0} {
@@ -305,17 +315,16 @@ if {[catch {
 
     # ---- vdd -----------------------------------------------------------------
     # The RF chain's trunk starts from a met4 tongue of CB1's plate in the row
-    # gap, because via4 may not sit on the plate's contact. A larger C_F moves
-    # the trunk right of the plate: 3.6 um of met4 and met5 along the row gap
-    # carry 61 mA. Over the RF chain the trunk narrows to its right edge.
+    # gap, because via4 may not sit on the plate's contact. C_F puts the trunk
+    # right of the plate: 4.6 um of met4 and met5 along the row gap carry
+    # 78 mA. Over the RF chain the trunk narrows to its right edge.
 
-    # bias block's drop
+    # bias block's drop onto the row gap's bar
     lassign [dict get $bias vdd] x y layer
     set stack_top [expr {$row_y - 1.5}]
     set stack_bottom [expr {$row_y - 3.0}]
     rect $layer [expr {$x - 0.3}] $stack_bottom [expr {$x + 0.3}] $row_y
     stack [expr {$x - 0.6}] $stack_bottom [expr {$x + 0.6}] $stack_top $layer m4
-    rect m4 [expr {$x - 1.0}] [expr {$supply_top - 5.0}] [expr {$x + 1.0}] $stack_top
 
     # tongue on the plate, met4 and met5 along the row gap to the trunk
     rect m4 $tongue_left [expr {$supply_top - 5.0}] $tongue_right [expr {$row_y - 0.5}]

@@ -9,7 +9,7 @@ set bias_size(n_unit)   {10 3 2}      ;# MNA, MNB1-8, MNM: W L = 30 um^2 each
 set bias_size(p_finger) {15 1.5}      ;# finger of every PMOS copy of vbp
 set bias_size(mpx)      {240 1.5 16}  ;# half unit, the vbpc diode
 set bias_size(mc1)      {120 0.5 12}  ;# wide-swing cascode of MP1
-set bias_size(mc3)      {240 0.5 24}  ;# wide-swing cascode of MP3
+set bias_size(mc3)      {280 0.5 28}  ;# wide-swing cascode of MP3
 set bias_size(ms1)      {0.42 20 1}   ;# start-up pull-up, under 1 uA
 set bias_size(ms2)      {1 1 1}       ;# start-up sense on vbn
 set bias_size(ms3)      {1 0.5 1}     ;# start-up kick into vbp
@@ -23,13 +23,14 @@ set bias_size(rv)       {1.41 13.5}   ;# RV and RVL, vdd to s4r and s4l
 set bias_size(rg)       {1.41 4.5}    ;# RG and RGL, s4r and s4l to vss
 
 # PMOS copies of vbp: total width of each, in p_finger fingers
-set bias_copies {MPA 480 MPB 480 MP1 360 MPV 120 MPVL 120 MP3 720 MPG 720 MPGL 720}
+set bias_copies {MPA 480 MPB 480 MP1 360 MPV 120 MPVL 120 MP3 840 MPG 720 MPGL 720}
 
-# Mirror array: four rows of 31 drain strips, two fingers to a strip, a dummy
+# Mirror array: four rows of 32 drain strips, two fingers to a strip, a dummy
 # finger at each end. The rows take this order, then reversed twice, then as
-# written, so every copy has its centroid at the array's centre; MPV and MPVL
-# trade places at each reversal, and MPG and MPGL interleave.
-set bias_array_row  {G 3 H A B G 3 H V 1 A B G 3 H 1 H 3 G B A 1 W H 3 G B A H 3 G}
+# written, so every copy has its centroid at the array's centre. The row is its
+# own mirror image but for two pairs that trade places at each reversal: MPV
+# with MPVL, and the middle strips of MP1 and MP3. MPG and MPGL interleave.
+set bias_array_row  {G 3 H A B G 3 H V 1 A B G 3 H 1 3 H 3 G B A 1 W H 3 G B A H 3 G}
 set bias_array_keys {A {MPA vbn} B {MPB vbp} 1 {MP1 p1} V {MPV vcasr} W {MPVL vcas}
                      3 {MP3 p3} G {MPG vcas3r} H {MPGL vcas3}}
 

@@ -3,14 +3,15 @@
 # ------------------------------------------------------------------------------
 
 # ---- device sizes ------------------------------------------------------------
-# One plate stands for each 20 pF or 4 pF, since LVS compares a MIM's total area
+# One plate stands for each 10 pF or 4 pF, since LVS compares a MIM's total area
 # only. The kit's generator draws plates over 30 um; the limit is its dialog's.
-set bypass_size(supply_width)      100    ;# 20 pF a plate, 16 units of xcb1
-set bypass_size(supply_length)     100
-set bypass_size(supply_direct)     1      ;# xcb1 on vdd, 20 pF
-set bypass_size(supply_damped)     3      ;# xcb2 on vddq, 60 pF
+set bypass_size(supply_width)      46.6   ;# 5000 um^2 a plate, 8 units of 25 x 25 um
+set bypass_size(supply_length)     107.3
+set bypass_size(supply_direct)     1      ;# xcb1 on vdd, 10 pF
+set bypass_size(supply_damped)     7      ;# xcb2 on vddq, 70 pF
 set bypass_size(damping_length)    0.55   ;# xrq unit 103 ohm; Magic flags l = 0.5
-set bypass_size(damping_units)     10     ;# in parallel, 10.3 ohm
+set bypass_size(damping_units)     15     ;# rows, under a plate's height
+set bypass_size(damping_columns)   2      ;# side by side, 30 units in parallel, 3.4 ohm
 set bypass_size(bias_width)        44.6   ;# xcbg1, xcbc, xcbg3, xcbc3: 4 pF a plate
 set bypass_size(bias_length)       44.6
 set bypass_size(bias_nets)         {vg1 vcas vg3 vcas3}
@@ -57,52 +58,58 @@ proc snare_bypass {group} {
 
     # ---- MIM units and the damping column ------------------------------------
     # bars 1.4 um inside their units' plates (capm.11)
-    set slot 9.39
+    set column_pitch 6.21
+    set spread [expr {($damping_columns - 1) * $column_pitch}]
+    set slot [expr {9.39 + $spread}]
     set x $tab
     set bars {}
     set joins {}
     foreach item $items {
         if {$item eq "damping"} {
             set column [device sky130_fd_pr__res_high_po_5p73 \
-                [list l $damping_length m $damping_units viagt 100] \
+                [list l $damping_length m $damping_units nx $damping_columns viagt 100] \
                 [expr {$x + 1.0}] $plate_bottom corner]
             set pitch [expr {$damping_length + 4.68}]
             set half [expr {$damping_units * $pitch / 2.0 + 0.515}]
-            if {abs([lindex $column 0] - 7.39) > 0.01 \
+            if {abs([lindex $column 0] - 7.39 - $spread) > 0.01 \
                     || abs([lindex $column 1] - 2.0 * $half - 0.11) > 0.01} {
-                error "snare_bypass: xrq column is $column, expected 7.39 x [expr {2.0 * $half + 0.11}]"
+                error "snare_bypass: xrq column is $column, expected [expr {7.39 + $spread}] x [expr {2.0 * $half + 0.11}]"
             }
-            set middle [expr {$x + 1.0 + 3.695}]
+            set left [expr {$x + 1.0 + 3.695}]
+            set right [expr {$left + $spread}]
             set center [expr {$plate_bottom + 0.055 + $half}]
 
-            # heads to vdd and vddq
+            # Heads of a row joined on met1, lower ones to vdd at the left,
+            # upper ones to vddq at the right
             for {set i 0} {$i < $damping_units} {incr i} {
                 set unit_center [expr {$center + ($i - ($damping_units - 1) / 2.0) * $pitch}]
                 set low_top [expr {$unit_center - $damping_length / 2.0 + 0.025}]
                 set high_bottom [expr {$unit_center + $damping_length / 2.0 - 0.025}]
-                rect via1 [expr {$middle - 2.8}] [expr {$low_top - 1.945}] \
-                    [expr {$middle - 0.9}] [expr {$low_top - 0.1}]
-                rect via1 [expr {$middle + 0.9}] [expr {$high_bottom + 0.1}] \
-                    [expr {$middle + 2.8}] [expr {$high_bottom + 1.945}]
+                rect m1 $left [expr {$low_top - 1.975}] $right [expr {$low_top - 0.07}]
+                rect m1 $left [expr {$high_bottom + 0.07}] $right [expr {$high_bottom + 1.975}]
+                rect via1 [expr {$left - 2.8}] [expr {$low_top - 1.945}] \
+                    [expr {$left - 0.9}] [expr {$low_top - 0.1}]
+                rect via1 [expr {$right + 0.9}] [expr {$high_bottom + 0.1}] \
+                    [expr {$right + 2.8}] [expr {$high_bottom + 1.945}]
             }
-            rect m2 [expr {$middle - 2.8}] 0.5 [expr {$middle - 0.9}] $low_top
-            rect m2 [expr {$middle + 0.9}] 0.5 [expr {$middle + 2.8}] \
+            rect m2 [expr {$left - 2.8}] 0.5 [expr {$left - 0.9}] $low_top
+            rect m2 [expr {$right + 0.9}] 0.5 [expr {$right + 2.8}] \
                 [expr {$high_bottom + 2.045}]
-            rect via2 [expr {$middle - 2.8}] 0.5 [expr {$middle - 0.9}] \
+            rect via2 [expr {$left - 2.8}] 0.5 [expr {$left - 0.9}] \
                 [expr {$strap - 0.5}]
-            rect via2 [expr {$middle + 0.9}] 0.5 [expr {$middle + 2.8}] \
+            rect via2 [expr {$right + 0.9}] 0.5 [expr {$right + 2.8}] \
                 [expr {$strap - 0.5}]
-            lappend bars vdd [expr {$middle - 3.1}] [expr {$middle - 0.6}]
-            lappend bars vddq [expr {$middle + 0.6}] [expr {$middle + 3.1}]
+            lappend bars vdd [expr {$left - 3.1}] [expr {$left - 0.6}]
+            lappend bars vddq [expr {$right + 0.6}] [expr {$right + 3.1}]
 
             # guard ring to the sheet
             set ring [expr {$center + $half}]
-            rect via1 [expr {$middle - 3.0}] [expr {$ring - 0.255}] \
-                [expr {$middle + 3.0}] [expr {$ring + 0.1}]
-            rect m2 [expr {$middle - 3.0}] [expr {$ring - 0.255}] \
-                [expr {$middle + 3.0}] [expr {$ring + 0.9}]
-            rect via2 [expr {$middle - 3.0}] [expr {$ring + 0.3}] \
-                [expr {$middle + 3.0}] [expr {$ring + 0.9}]
+            rect via1 [expr {$left - 3.0}] [expr {$ring - 0.255}] \
+                [expr {$right + 3.0}] [expr {$ring + 0.1}]
+            rect m2 [expr {$left - 3.0}] [expr {$ring - 0.255}] \
+                [expr {$right + 3.0}] [expr {$ring + 0.9}]
+            rect via2 [expr {$left - 3.0}] [expr {$ring + 0.3}] \
+                [expr {$right + 3.0}] [expr {$ring + 0.9}]
             set sheet_top [expr {max($sheet_top, $ring + 1.5)}]
             lappend joins [expr {$x - $gap}] [expr {$x + $slot}]
             set x [expr {$x + $slot + $gap}]

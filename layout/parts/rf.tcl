@@ -3,34 +3,35 @@
 # ------------------------------------------------------------------------------
 
 # ---- device sizes ------------------------------------------------------------
-# MOS in fingers of finger_width x finger_length; MIM as unit width, length and
-# units (several units are drawn in columns of two); res_high_po as length and
-# units in parallel. R_F, R_GS, R_D and R_LD are 5.73 um wide, the two bias
-# feeds 0.69 um (the kit's 5p73 and 0p69 generators).
+# MOS in fingers of finger_width x finger_length; MIM as unit width, length,
+# units and columns; res_high_po as length and units in parallel. R_F, R_GS,
+# R_D and R_LD are 5.73 um wide, the two bias feeds 0.69 um and R_SH 1.41 um
+# (the kit's 5p73, 0p69 and 1p41 generators).
 set rf_size(finger_width)     2.0              ;# equal to the replica unit
 set rf_size(finger_length)    0.15
 set rf_size(m1_fingers)       74               ;# I1 5.9 mA at 80 uA a finger
 set rf_size(m2_fingers)       74               ;# cascode, same as M1
-set rf_size(m3_fingers)       256              ;# I3 24.6 mA at 96 uA a finger
+set rf_size(m3_fingers)       256              ;# I3 28.7 mA at 112 uA a finger
 set rf_size(m4_fingers)       256              ;# cascode, same as M3
 set rf_size(m1u_fingers)      1                ;# M1u, the unit of M1
 set rf_size(m3u_fingers)      1                ;# M3u, the unit of M3
-set rf_size(cin)              {30.0 30.0 4}    ;# CIN 7.3 pF
-set rf_size(cf)               {24.5 24.5 1}    ;# C_F 0.40 pF in the feedback
-set rf_size(cint)             {20.0 20.0 4}    ;# CINT 3.2 pF
-set rf_size(cout)             {30.0 30.0 4}    ;# COUT 7.2 pF
-set rf_size(rf)               {1.07 1}         ;# R_F 134 ohm
+set rf_size(cin)              {30.0 30.0 4 2}  ;# CIN 7.3 pF
+set rf_size(cf)               {22.5 22.5 4 2}  ;# C_F 4.1 pF in the feedback
+set rf_size(cint)             {13.8 13.8 4 2}  ;# CINT 1.56 pF
+set rf_size(cout)             {30.0 30.0 5 3}  ;# COUT 9.1 pF; three columns keep it low
+set rf_size(rf)               {1.66 1}         ;# R_F 167 ohm
 set rf_size(rgs)              {0.55 3}         ;# R_GS 35 ohm; Magic flags l = 0.5
-set rf_size(rd)               {0.85 1}         ;# R_D 121 ohm beside L2
+set rf_size(rd)               {0.96 1}         ;# R_D 127 ohm beside L2
 set rf_size(rld)              {2.42 2}         ;# R_LD 105 ohm beside LD3
 set rf_size(driver_feed)      {10.0 1}         ;# vg1 to g1i, 5.2 kohm
 set rf_size(stage_feed)       {10.0 1}         ;# vg3 to g3, 5.2 kohm
+set rf_size(rsh)              {5.704 1}        ;# R_SH 1.6 kohm from out to vss
 
-# Supply paths, sized for ff_hot (I3 44 mA, I1 10 mA) against the kit's
-# average-current limits at 90 C: met2 2.8 mA/um, met3 6.8 mA/um
-set rf_size(vss_tab)          12.0   ;# I3 + I1 54 mA: met3 to the lower edge
-set rf_size(dout_plate)       5.0    ;# I3 44 mA along M4: 6.85 um of met3 drain plate
-set rf_size(dout_tab)         10.0   ;# I3 44 mA: met3 to the upper edge
+# Supply paths, sized for the hot fast corners (I3 51 mA, I1 10 mA) against
+# the kit's average-current limits at 90 C: met2 2.8 mA/um, met3 6.8 mA/um
+set rf_size(vss_tab)          12.0   ;# I3 + I1 61 mA: met3 to the lower edge
+set rf_size(dout_plate)       6.0    ;# I3 51 mA along M4: 7.85 um of met3 drain plate
+set rf_size(dout_tab)         10.0   ;# I3 51 mA: met3 to the upper edge
 set rf_size(d2_tab)           5.0    ;# I1 10 mA: met2 to the upper edge
 
 # ---- drawing tools -----------------------------------------------------------
@@ -104,7 +105,7 @@ proc rf_cascode {lower upper x y} {
 
 # Strip teeth on met2, each from its strip onto a met3 plate through three
 # via2 cuts: sources down, drains up. A strip of M3 or M4 carries two fingers,
-# 0.34 mA at ff_hot, more than a via1 cut takes (0.29 mA), so each gets five
+# 0.40 mA at ff_hot, more than a via1 cut takes (0.29 mA), so each gets five
 # cuts from its own end. The teeth overlap no more than the cuts need, because
 # their side capacitance loads the drain. The via1 run starts 0.12 um in from
 # the strip end: from 0.05 to 0.09 um Magic flags via.5a against the
@@ -165,15 +166,15 @@ proc rf_head_stack {head} {
     rect via2 [expr {$left + 0.05}] [expr {$bottom + 0.05}] [expr {$right - 0.05}] [expr {$top - 0.05}]
 }
 
-# MIM units in columns of two, bottom plates on one met3 sheet. The via3
+# MIM units in rows, bottom plates on one met3 sheet. The via3
 # column of a unit's bottom plate (at its right) ends 0.06 um inside the unit,
 # so the top plates join on met4 across the gaps between rows, and a band
 # through the middle gap (or above a single row) leaves on the right. Returns
 # the width and height, the sheet's top, the band's bottom and top, and the
-# top plate's met4 of the first unit.
+# top plate's met4 of the first unit in the top row.
 proc rf_mims {size x y} {
-    lassign $size width length units
-    set columns [expr {min(2, $units)}]
+    lassign $size width length units columns
+    set columns [expr {min($columns, $units)}]
     set rows [expr {($units + $columns - 1) / $columns}]
     set unit_width [expr {$width + 1.86}]
     set unit_height [expr {$length + 0.4}]
@@ -214,8 +215,8 @@ proc rf_mims {size x y} {
     set center [expr {$x + 0.2 + $width / 2.0}]
     return [dict create width $array_width height [expr {max($sheet_height, $band_high - $y)}] \
         sheet_top [expr {$y + $sheet_height}] band_low $band_low band_high $band_high \
-        plate [list [expr {$center - $half}] [expr {$y + 0.395}] [expr {$center + $half}] \
-            [expr {$y + $length + 0.005}]]]
+        plate [list [expr {$center - $half}] [expr {$last_row + 0.395}] [expr {$center + $half}] \
+            [expr {$last_row + $length + 0.005}]]]
 }
 
 # Bias feed and the stacked replica beside a cascode pair. The feed runs from
@@ -363,7 +364,7 @@ proc snare_rf {} {
     set stub_center [expr {($plate_left + $plate_right) / 2.0}]
     set stub_left [expr {max($plate_left, $stub_center - 3.0)}]
     set stub_right [expr {min($plate_right, $stub_center + 3.0)}]
-    set fbr_low [expr {$cf_y + [lindex $cf 1] + 0.2 + $cap_clear}]
+    set fbr_low [expr {$plate_top + 0.195 + $cap_clear}]
     set fbr_high [expr {$fbr_low + 2.0}]
     rect m4 $stub_left [expr {$plate_top - 1.0}] $stub_right $fbr_high
     rect via3 [expr {$stub_left + 0.1}] [expr {$fbr_low + 0.1}] \
@@ -542,6 +543,20 @@ proc snare_rf {} {
         [expr {$width - 0.1}] [expr {$band_high - 0.1}]
     rect m3 $out_left [expr {$band_low - 1.5}] $width [expr {$band_high + 1.5}]
     dict set ports out [list $width [expr {($band_low + $band_high) / 2.0}] m3]
+
+    # R_SH under the out pad: its upper head in the pad, its lower head on a
+    # met3 column down to the lower edge, where the core's vss strap takes it
+    lassign $rsh rsh_length rsh_units
+    set rsh_x [expr {$out_left + 0.3}]
+    set rsh_y [expr {$band_low - 1.5 - $rsh_length - 4.1}]
+    set bank [rf_bank sky130_fd_pr__res_high_po_1p41 $rsh_length $rsh_units 1 $rsh_x $rsh_y]
+    lassign [lindex [dict get $bank heads] 0] low high
+    rf_head_stack $low
+    rf_head_stack $high
+    rect m3 $out_left [lindex $high 1] $width $band_low
+    rect m3 [lindex $low 0] 0.0 [lindex $low 2] [lindex $low 3]
+    dict set ports vss_shunt [list [expr {([lindex $low 0] + [lindex $low 2]) / 2.0}] 0.0 m3 \
+        [expr {[lindex $low 2] - [lindex $low 0]}]]
 
     # ---- tabs to the upper edge ----------------------------------------------
     # A tab on m2m3 rises on met2 and steps to met3 in its last 2 um

@@ -16,7 +16,7 @@ set core(out_stub)      4.0    ;# out up to the top edge
 # the kit's limits at 90 C: met3 and met4 6.8 mA/um, met5 10.17 mA/um, via3
 # 0.48 mA and via4 2.49 mA a cut
 set core(vss_strap)     8.0    ;# 61 mA: met4 + met5 under the RF chain, met3 + met4 at the trunk
-set core(vdd_tongue)    28.0   ;# 61 mA: met4 off CB1's plate, 51 via4 in the row gap
+set core(vdd_tongue)    28.0   ;# 61 mA: met4 off CB1's plate, 36 via4 in the row gap
 set core(vdd_trunk)     28.0   ;# 61 mA: met5 from the row gap up to the RF chain
 set core(vdd_trunk_rf)  8.0    ;# 61 mA: met5 over the driver, clear of C_F
 set core(vdd_strap)     8.0    ;# 61 mA: met4 + met5 above the RF chain

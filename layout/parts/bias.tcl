@@ -480,7 +480,7 @@ proc snare_bias {} {
         bias_drop $net $x {*}$pin
     }
 
-    # vdd drop to the lower edge, onto CB1's plate
+    # vdd drop to the lower edge, onto the core's vdd bar below
     bias_drop vdd $line(vdd_drop) {*}$bias_track_y(vdd)
     bias_line $line(vdd_drop) 0.0 [lindex $bias_track_y(vdd) 1]
     dict set ports vdd [list $line(vdd_drop) 0.3 m3]

@@ -18,7 +18,7 @@ set bypass_size(bias_nets)         {vg1 vcas vg3 vcas3}
 set bypass_size(supply_strap)      8.0    ;# vdd, vddq and vss bars on metal3
 set bypass_size(bias_strap)        3.0
 set bypass_size(supply_tab)        8.0    ;# vss end tabs on metal3, met4 and met5 from the core
-set bypass_size(bias_tab)          12.0   ;# I3 + I1 54 mA at ff_hot: 12 um met3
+set bypass_size(bias_tab)          12.0   ;# I3 + I1 61 mA at ff_hot: 12 um met3
 set bypass_size(gap)               2.0    ;# between plates
 
 # ---- block -------------------------------------------------------------------

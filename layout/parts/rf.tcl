@@ -18,7 +18,7 @@ set rf_size(m3u_fingers)      1                ;# M3u, the unit of M3
 set rf_size(cin)              {30.0 30.0 4 2}  ;# CIN 7.3 pF
 set rf_size(cf)               {22.5 22.5 4 2}  ;# C_F 4.1 pF in the feedback
 set rf_size(cint)             {13.8 13.8 4 2}  ;# CINT 1.56 pF
-set rf_size(cout)             {30.0 30.0 5 3}  ;# COUT 9.1 pF; three columns keep it low
+set rf_size(cout)             {30.0 30.0 5 3}  ;# COUT 9.1 pF; three columns keep the chain low
 set rf_size(rf)               {1.66 1}         ;# R_F 167 ohm
 set rf_size(rgs)              {0.55 3}         ;# R_GS 35 ohm; Magic flags l = 0.5
 set rf_size(rd)               {0.96 1}         ;# R_D 127 ohm beside L2
@@ -166,12 +166,12 @@ proc rf_head_stack {head} {
     rect via2 [expr {$left + 0.05}] [expr {$bottom + 0.05}] [expr {$right - 0.05}] [expr {$top - 0.05}]
 }
 
-# MIM units in rows, bottom plates on one met3 sheet. The via3
-# column of a unit's bottom plate (at its right) ends 0.06 um inside the unit,
-# so the top plates join on met4 across the gaps between rows, and a band
-# through the middle gap (or above a single row) leaves on the right. Returns
-# the width and height, the sheet's top, the band's bottom and top, and the
-# top plate's met4 of the first unit in the top row.
+# MIM units in rows of the given columns, bottom plates on one met3 sheet.
+# The via3 column of a unit's bottom plate (at its right) ends 0.06 um inside
+# the unit, so the top plates join on met4 across the gaps between rows, and a
+# band through the middle gap (or above a single row) leaves on the right.
+# Returns the width and height, the sheet's top, the band's bottom and top,
+# and the top plate's met4 of the first unit in the top row.
 proc rf_mims {size x y} {
     lassign $size width length units columns
     set columns [expr {min($columns, $units)}]

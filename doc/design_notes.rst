@@ -415,3 +415,35 @@ at ss_lowrc_hot, and the highest stress (M2's Vds at ff_highrc_cold) stays 0.21 
 the row. The replica's M4u keeps at least 0.2 V of Vds above its Vdsat (0.32 V against
 0.11 V at ff_highrc_cold), so R3 needs no level shift. M2's Vds is 1.07 V or more
 everywhere.
+
+9. Release 2 drawn and extracted
+================================
+
+Runs: ``make layout`` and ``signoff run signoff/snare_core.toml --only drc,lvs`` after each
+change, the three fault patches in scratch copies, and ``signoff sim
+signoff/snare_band.toml sp`` on the extraction.
+
+46. **A Tcl procedure named snap broke the kit's MIM generator.** It replaced Magic's own
+    ``snap`` command, which the generator calls, and drawing stopped with "wrong # args".
+    Fix: the grid helper is named ``on_grid``.
+47. **Via1 boxes as large as their metal failed Magic's met2.4 and met2.5** (48 marks in
+    the bias block). Fix: the cut is inset 0.03 um inside the metal wherever it fits.
+48. **The gate contacts of MG and MGL (L = 0.15 um) were too narrow** for met1.1 and met1.6.
+    Fix: a gate contact is at least 0.36 um wide.
+49. **LVS found the start-up branch open.** Magic writes no via2 cut on met2 bars 0.26-0.27 um
+    tall, so MS1's drain and n-well and MS3's drain were off their nets. Fix: the met2 and
+    via2 grow to 0.4 um wherever a bar meets a met3 line.
+50. **With the passives 50% larger, two channel risers met,** and no fixed track order avoids
+    every such case as the passives move. Fix: risers from the RF chain come down on met2
+    and risers from the bias row go up on met4, with the tracks on met3 between them, so
+    the tracks can take any order and no ordering generator is needed.
+51. **The same trial shorted fb to vss** where fb's met3 pin crossed the vss strap under the
+    vdd trunk, and ran the trunk 14.6 um over C_F's top plate. Fix: fb leaves the RF chain
+    on met2 like every other RF pin, and the trunk stands right of C_F.
+52. **RQ drawn as two separate columns of 15 cut one vddq run off between vdd bars** (LVS: 18
+    resistors against 17). Fix: one two-column array with each row's heads joined on met1.
+53. **COUT in two columns made the core 0.162 mm^2.** Fix: three columns; the core is
+    435.3 x 346.8 um (0.151 mm^2).
+54. **M3's gate fed from one end would put about 11 ohm in series with it** along 125 um of
+    gate bars, which the capacitance-only extraction does not show. Fix: g3 reaches both
+    ends of the row, over a met4 strap.

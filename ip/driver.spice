@@ -15,10 +15,10 @@ xcin  fb rfin sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 * ---- shunt feedback, d3 to fb ------------------------------------------------
 * R_F 167 ohm: R_in = (R_F + R_L) / (1 + gm1 R_L) near 50 ohm
 xrf   d3 fbr vss sky130_fd_pr__res_high_po w=5.73 l=1.66
-* C_F 4.1 pF, four units: -j10 ohm at 4 GHz, small beside R_F, so the tank at
+* C_F 4.8 pF, four units: -j8 ohm at 4 GHz, small beside R_F, so the tank at
 * d2 turns the feedback's phase little over the band; below it the feedback
 * still gives the input a real part, which holds mu above 1
-xcf   fbr fb sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=4
+xcf   fbr fb sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 m=4
 
 * ---- gate damping and bias feed ----------------------------------------------
 * R_GS 35 ohm: damps the LG1-Cgs1 resonance near 8 GHz; l = 0.55 um is the
@@ -34,7 +34,8 @@ xm1   s2 g1i vss vss sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=74 ad=21.46 as=22.0
 xm2   d2 vcas s2 vss sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=74 ad=21.46 as=22.04 pd=169.46 ps=174.04
 
 * ---- load --------------------------------------------------------------------
-* R_D 127 ohm from d2 to vdd, beside the off-core L2 that carries I1, so no DC
-* drops across it; with L2 and d2's capacitance it is a tank near the band centre
-xrd   d2 vdd vss sky130_fd_pr__res_high_po w=5.73 l=0.96
+* R_D 82 ohm, two units from d2 to vdd, beside the off-core L2 that carries I1,
+* so no DC drops across it; with L2 and d2's capacitance a tank near the band
+* centre whose low Q keeps the input match from moving with the C corner
+xrd   d2 vdd vss sky130_fd_pr__res_high_po w=5.73 l=1.6 m=2
 .ends driver

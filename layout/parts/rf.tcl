@@ -16,12 +16,12 @@ set rf_size(m4_fingers)       256              ;# cascode, same as M3
 set rf_size(m1u_fingers)      1                ;# M1u, the unit of M1
 set rf_size(m3u_fingers)      1                ;# M3u, the unit of M3
 set rf_size(cin)              {30.0 30.0 4 2}  ;# CIN 7.3 pF
-set rf_size(cf)               {22.5 22.5 4 2}  ;# C_F 4.1 pF in the feedback
+set rf_size(cf)               {24.3 24.3 4 2}  ;# C_F 4.8 pF in the feedback
 set rf_size(cint)             {13.8 13.8 4 2}  ;# CINT 1.56 pF
 set rf_size(cout)             {30.0 30.0 5 3}  ;# COUT 9.1 pF; three columns keep the chain low
 set rf_size(rf)               {1.66 1}         ;# R_F 167 ohm
 set rf_size(rgs)              {0.55 3}         ;# R_GS 35 ohm; Magic flags l = 0.5
-set rf_size(rd)               {0.96 1}         ;# R_D 127 ohm beside L2
+set rf_size(rd)               {1.6 2}          ;# R_D 82 ohm beside L2
 set rf_size(rld)              {2.42 2}         ;# R_LD 105 ohm beside LD3
 set rf_size(driver_feed)      {10.0 1}         ;# vg1 to g1i, 5.2 kohm
 set rf_size(stage_feed)       {10.0 1}         ;# vg3 to g3, 5.2 kohm
@@ -406,7 +406,7 @@ proc snare_rf {} {
     # R_D: its lower head on the d2 plate, its upper head under the vdd tab;
     # both tabs rise on met2 under the d3 route and step to met3 at the edge
     lassign $rd rd_length rd_units
-    set rd_x [expr {[dict get $m2 right] - 6.5}]
+    set rd_x [expr {[dict get $m2 right] - 0.77 - ($rd_units * 6.21 - 0.48)}]
     set bank [rf_bank sky130_fd_pr__res_high_po_5p73 $rd_length $rd_units $rd_units $rd_x $rd_y]
     lassign [lindex [dict get $bank heads] 0] low high
     lassign $low left bottom right top

@@ -66,10 +66,16 @@ def at_corner(where, corner):
     return where == corner or where.startswith((corner + " ", corner + ","))
 
 
+# signoff names the netlist that a configuration gives a cell "configured"; the one cell
+# here, snare_core, is configured with its layout and capacitance, so that is the extraction
+NETLIST_KINDS = {"configured": "extracted"}
+
+
 def figures_at(found, corner):
     """(figures, netlists) of one row's values.csv lines at a corner."""
     here = [(value, netlist) for where, value, netlist in found if at_corner(where, corner)]
-    return [v for v, _ in here if v is not None], sorted({n for _, n in here if n})
+    return ([v for v, _ in here if v is not None],
+            sorted({NETLIST_KINDS.get(n, n) for _, n in here if n}))
 
 
 # ---- judging ----------------------------------------------------------------------

@@ -447,3 +447,15 @@ signoff/snare_band.toml sp`` on the extraction.
 54. **M3's gate fed from one end would put about 11 ohm in series with it** along 125 um of
     gate bars, which the capacitance-only extraction does not show. Fix: g3 reaches both
     ends of the row, over a met4 strap.
+55. **The extraction cost S11 3.3 dB at the slow corners** (-9.0 dB at ss_cold, -8.75 dB at
+    ss_hot, against -12.6 and -12.0 dB on the schematic), while the fast corners held.
+    Retuning the off-core inductors alone only traded the slow corners against the fast
+    ones (about -11.3 dB at both ends at best): the S11 dip sat near 3.3 GHz at ss_hot and
+    4.6 GHz at ff_hot, because the d2 tank's Q let the driver's gain, and with it the
+    input's real part, follow the C corner. Fix: R_D halved to 82 ohm, two units in
+    parallel, which lowers the tank's Q, with C_F 4.8 pF, LG1 2.09 nH, L2 3.4 nH, LD3
+    7.45 nH and LOUT 0.45 nH, chosen by scratch searches on the extracted core: S11
+    -12.31 dB worst (ss_hot), S21 16.43 dB least.
+56. **The two-unit R_D bank shorted vdd to d2 in LVS.** Placed from the M2 row's right
+    edge outward, the second unit's lower head took a via1 onto metal beyond the d2 plate.
+    Fix: the bank ends 0.77 um inside the plate's right edge, whatever its unit count.

@@ -66,9 +66,10 @@ def at_corner(where, corner):
     return where == corner or where.startswith((corner + " ", corner + ","))
 
 
-# signoff names the netlist that a configuration gives a cell "configured"; the one cell
-# here, snare_core, is configured with its layout and capacitance, so that is the extraction
-NETLIST_KINDS = {"configured": "extracted"}
+# signoff names the netlist that a configuration gives a cell "configured", and an analog
+# configuration's "layout"; snare_core has its layout and capacitance in both, so each is
+# the extraction
+NETLIST_KINDS = {"configured": "extracted", "layout": "extracted"}
 
 
 def figures_at(found, corner):

@@ -144,8 +144,9 @@ row's figure at tt and its worst corner.
 crossings that the ranges allow (slow MOS with low R and C, fast MOS with high R and C,
 fast and hot at low supply), from `crossings/crossings.toml`, which CI does not run. It
 writes `results/crossings.csv`, a line for each row and corner with its figure, limit,
-netlist and status, misses included. A crossing that misses a row stays in
-`signoff/pending`.
+netlist and status, misses included. In its last run, on the extracted core, every binding
+row and every row of the project's own is met at all ten corners; the stretch row S22
+misses at five of them. A crossing that misses a row stays in `signoff/pending`.
 
 `make p1db` drives the extracted core at 4 GHz to its output 1-dB compression point at
 each corner and writes `results/p1db.csv` with the OP1dB of the transistors and the peak
@@ -160,7 +161,7 @@ drain strapped to the other output, in the layout alone) by LVS.
 ## Layout
 
 `layout/snare_core.tcl` draws snare_core flat from the kit's device generators. The core is
-440.8 x 318.5 um (0.140 mm^2), with zero DRC errors and an LVS match
+435.3 x 350.4 um (0.153 mm^2), with zero DRC errors and an LVS match
 (`signoff run signoff/snare_core.toml`).
 
 ![snare_core layout](doc/img/layout.png)

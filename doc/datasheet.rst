@@ -12,15 +12,22 @@ driven from 50 ohm into 50 ohm.
 
 The driver is a cascode common-source stage (M1, M2). Its R_F/C_F shunt feedback is taken
 from the cascode output and enters ahead of the gate inductor LG1, so that the input sees
-the gate branch in parallel with the feedback's Miller impedance. An L2/L3 divider at the
-cascode drain peaks the driver's load. An RC interstage (CINT, with a bias feed) couples
-the driver to a common-source power stage (M3) with a shunt-peaked load (LD3, R_D3), a
-resistor R_LD across LD3 that gives the drain the real part of the output match, and a
-series output match (COUT, LOUT). Both stages take their bias from a beta-multiplier
-constant-gm reference on the same res_high_po as the gain- and match-setting resistors.
-Cascoded mirrors copy the reference into replicas held at the RF devices' drain voltages,
-so the gm R products, and with them gain and input resistance, hold over process and
-temperature without trim.
+the gate branch in parallel with the feedback's Miller impedance. M2's drain current flows
+through the off-core inductor L2, which with R_D and the drain's capacitance forms a
+low-Q tank near the band centre, and L3 peaks the driver's output. An RC interstage (CINT,
+with a bias feed) couples the driver to a cascode power stage, M3 under the common-gate
+M4. Its drain current flows through the off-core LD3, R_LD across LD3 gives the drain the
+real part of the output match, and COUT with LOUT forms a series output match. R_SH from
+the output to vss keeps the output lossy below the band.
+
+No drain current flows through a resistor whose product with gm sets a figure. The
+source voltage of M4, Vs4, is set by a bias that rises with the supply, so that M3 keeps
+its headroom at 1.62 V and M4 its stress limit at 1.98 V (section 6). Both stages take
+their bias from a beta-multiplier constant-gm reference on the same res_high_po as the
+gain- and match-setting resistors. Cascoded mirrors copy the reference into stacked
+replicas (unit M1 under unit M2, unit M3 under unit M4) held at the RF devices' drain
+voltages, so the gm R products, and with them gain and input resistance, hold over process
+and temperature without trim.
 
 The drawn core, snare_core, holds everything but the five inductors, which are off-core
 parts of Q = 10 at 4 GHz.
@@ -44,6 +51,8 @@ iref_mon      output     sinks a 1:1 copy of the reference current; tie it to vd
 ============  =========  ========================================================
 
 The core ``snare_core`` brings out, besides these, the inductor pads listed in section 3.
+L2 and LD3 return to vdd pins drawn beside their pads, so that their RF current closes
+through the core's supply bypass.
 
 3. Application conditions
 =========================
@@ -55,20 +64,26 @@ the supply power.
 
 The five inductors are modelled by ``ip/ind_q10.spice``: the DC resistance in series and
 the rest of the 4 GHz loss across the inductance. The table gives each inductor's value,
-its nominal DC resistance, and the range of DC resistance over which every sp and comp
-row was rerun on the extracted core at the five corners (all inductors at the low end
-together, then at the top together). LD3 carries I3, so its DC resistance adds to
-R_D3's drop.
+its nominal DC resistance and the range of DC resistance that it may have. L2 and LD3
+carry the drain currents, so their DC resistance drops I1 and I3 (at most 10 mA and 51 mA)
+by a few tens of millivolts and moves no bias.
 
 ========  ===========  =======  ========================  =============
 inductor  core pads    L        DC resistance, nominal    range checked
 ========  ===========  =======  ========================  =============
-LG1       fb, g1       1.69 nH  0.1 ohm                   0.01-0.3 ohm
-L2        vdd, d2r     2.26 nH  0.2 ohm                   0.01-0.5 ohm
-L3        d2, d3       0.13 nH  0.05 ohm                  0.01-0.1 ohm
-LD3       doutr, dout  7 nH     0.3 ohm                   0.01-1.0 ohm
-LOUT      out, rfout   0.82 nH  0.05 ohm                  0.01-0.1 ohm
+LG1       fb, g1       2.09 nH  0.1 ohm                   0.01-0.3 ohm
+L2        vdd, d2      3.4 nH   0.2 ohm                   0.01-0.5 ohm
+L3        d2, d3       0.10 nH  0.05 ohm                  0.01-0.1 ohm
+LD3       vdd, dout    7.45 nH  0.3 ohm                   0.01-1.0 ohm
+LOUT      out, rfout   0.45 nH  0.05 ohm                  0.01-0.1 ohm
 ========  ===========  =======  ========================  =============
+
+The range was checked by running the sp and comp benches on the extracted core at the
+five corners (``signoff sim signoff/snare_band.toml sp comp``, on a copy of the project
+whose ``ip/snare_band.spice`` held the changed values), once with all five inductors at
+0.01 ohm and once with all at the top of their range. Every row stayed met: S11 -12.31 and
+-12.32 dB worst, the gain change at 2 dBm out -0.52 and -0.53 dB worst (ss_cold), stress
+1.67 and 1.66 V.
 
 4. Conditions of the figures
 ============================
@@ -90,7 +105,7 @@ Unless a table says otherwise, each figure comes from the sign-off run ``signoff
 signoff/snare_band.toml`` (``make test``) on the **extracted** core: snare_core drawn by
 ``layout/snare_core.tcl``, extracted by Magic with its capacitance, with the five
 inductors and the supply lead put back. The model's figures come from the same run's
-model bench, whose fit uses the leaf schematics (section 9). The tables are generated by
+model bench, whose fit uses the leaf schematics (section 10). The tables are generated by
 ``doc/tables.py`` from that run (``doc/tables.rst``).
 
 5. Operating point
@@ -98,17 +113,73 @@ model bench, whose fit uses the leaf schematics (section 9). The tables are gene
 
 The bias currents follow the constant-gm law, which holds gm and lets the currents move
 with mobility and temperature. The table gives the operating point and the supply power
-at each corner.
+at each corner, with the cascode's source voltage Vs4, the saturation voltages of M3 and
+M4 and the Vds of M2, read by the comp bench from one finger of each device in the
+extraction.
 
 .. include:: tables.rst
    :start-after: .. operating point
    :end-before: .. model figures
 
 Note that the supply power limit of 90 mW applies at the typical corner. At ff_hot the
-idle current rises to about 60 mA: the constant-gm law sets the currents as 1/(mu R^2),
+idle current rises to about 64 mA: the constant-gm law sets the currents as 1/(mu R^2),
 and there the resistors sit at their low corner while the heat lowers the mobility.
 
-6. Electrical characteristics
+6. The cascode power stage and the Vs4 window
+=============================================
+
+M3 and M4 have 256 fingers of 2/0.15 um each and carry 1.75 I_ref a finger, 28.8 mA at
+tt and 16.5 mA at ss_cold (section 5), near M1's current density, where Vgs and gm still follow the
+constant-gm bias at the hot, slow, low-R crossing. The R3 replica is one finger of each,
+M4u under vcas3r over M3u, fed by a 1.75-unit copy of I_ref, with vg3 at its top.
+
+Vs4 must lie above M3's knee (Vdsat3 + 0.1 V) and below the point where M4 leaves
+saturation at the bottom of the drain swing (vdd - 0.45 V - Vdsat4 - 0.1 V), and must be
+high enough at 1.98 V that M4's peak Vds stays inside the stress row. The cascode gate
+vcas3 is therefore the Vgs of a unit diode over a node held at 0.28 vdd + 1.5 I_ref (RV //
+RG), and Vs4 rises with the supply: 0.41-0.50 V at 1.62 V and 0.62-0.67 V at 1.98 V on the
+schematic. The replica's own cascode gate vcas3r comes from an equal branch of its own,
+apart from the RF line vcas3.
+
+The table gives the window at the five corners and the five crossings, from the
+schematic (design notes, entry 45; the extracted operating point is in section 5). Swing
+is the drain's peak excursion at 2 dBm out.
+
+=================  =====  =====  =======  =======  =====  =====  ======  ========
+corner             vdd V  Vs4 V  Vdsat3   Vdsat4   low    high   swing   stress V
+=================  =====  =====  =======  =======  =====  =====  ======  ========
+tt                 1.798  0.580  0.164    0.148    0.264  1.100  0.302   1.520
+ss_cold            1.619  0.499  0.116    0.104    0.216  0.965  0.288   1.418
+ss_hot             1.618  0.501  0.203    0.189    0.303  0.879  0.301   1.418
+ff_cold            1.978  0.634  0.118    0.099    0.218  1.329  0.307   1.665
+ff_hot             1.977  0.672  0.221    0.200    0.321  1.227  0.302   1.606
+ff_hot_lowv        1.617  0.501  0.222    0.202    0.322  0.865  0.308   1.424
+ss_lowrc_cold      1.618  0.489  0.142    0.131    0.242  0.937  0.308   1.437
+ss_lowrc_hot       1.617  0.412  0.259    0.241    0.359  0.826  0.312   1.517
+ff_highrc_cold     1.979  0.621  0.095    0.076    0.195  1.353  0.287   1.738
+ff_highrc_hot      1.978  0.650  0.173    0.149    0.273  1.279  0.300   1.629
+=================  =====  =====  =======  =======  =====  =====  ======  ========
+
+Above 2 dBm out the stress grows. As information, gated by no row, the peak Vds of M2 and
+M4 at the output 1-dB compression point of the extracted core is given below
+(``make p1db``, ``results/p1db.csv``).
+
+=======  ===========  ===========  ==========  ==========
+corner   OP1dB (dBm)  model (dBm)  M2 peak V   M4 peak V
+=======  ===========  ===========  ==========  ==========
+tt       7.59         6.87         1.52        1.79
+ss_cold  3.65         3.48         1.44        1.47
+ss_hot   6.19         6.07         1.33        1.61
+ff_cold  7.85         6.10         1.72        1.94
+ff_hot   11.21        10.42        1.54        2.22
+=======  ===========  ===========  ==========  ==========
+
+The transistors' OP1dB at 4 GHz lies 0.1-1.8 dB above the model's (the model column is
+the op1db row of section 7). At ff_hot M4's peak Vds at OP1dB reaches 2.22 V, past the
+1.95 V of the stress row, and at ff_cold 1.94 V, so at the fast corners an output well
+above 2 dBm lies outside the device's model range.
+
+7. Electrical characteristics
 =============================
 
 The following table holds every row of the sign-off at each corner, with its limit, the
@@ -129,6 +200,10 @@ one 20 ns transient. mu is the least Edwards-Sinsky factor over 0.1-20 GHz. main
 whole-circuit gain at 4 GHz from a transient started at zero supply, and ring the output
 2-4 ns after a 5 ns burst over the burst's own.
 
+S22, a stretch row, misses -10 dB at the slow corners and at tt. R_LD at 105 ohm gives the
+drain less real part than S22 needs there, and a smaller R_LD takes the drain current
+that the compression row needs at ss_cold (design notes, entry 42).
+
 The S-parameters at the five corners are shown below (``build/touchstone/*.s2p``,
 written by ``make touchstone``).
 
@@ -138,7 +213,7 @@ The group delay of S21 over the band is shown below.
 
 .. image:: img/group_delay.png
 
-7. Mismatch
+8. Mismatch
 ===========
 
 A fixed-seed mismatch run of 30 samples at tt covers S21 at 4 GHz and the reference
@@ -148,7 +223,7 @@ current. The table gives the worst sample and the spread.
    :start-after: .. mismatch
    :end-before: .. operating point
 
-8. Start-up and stability
+9. Start-up and stability
 =========================
 
 The reference starts from a static start-up branch. With the supply ramped from zero in
@@ -158,17 +233,17 @@ corner (ref_start 0 us). The plot shows I_ref during the ramp.
 .. image:: img/startup.png
 
 The RF chain is unconditionally stable: mu stays above 1 from 0.1 to 20 GHz at every
-corner, and the least value above 1 GHz is 1.57 (ff_cold, 7.6 GHz). The lowest values,
-1.026-1.057, lie at 0.1 GHz, where the DC blocks leave both ports reflecting. The output
-2-4 ns after a burst lies at least 67 dB under the burst's own. The bias has two feedback
-amplifiers (the R3 replica amplifier and the R1 stacked replica), each cut at its
-operating point in the extracted core (loop bench, Middlebrook's double injection). Their
-least phase margin is about 98 degrees at a crossover of 3.7-7.4 MHz.
+corner. The lowest values, 1.054-1.076, lie at 0.1 GHz, where LD3 shorts the drain and
+R_SH alone keeps the output lossy; above 0.9 GHz mu is 1.37 or more. The output 2-4 ns
+after a burst lies at least 62 dB under the burst's own. The bias has two feedback loops,
+the R1 and R3 stacked replicas, each cut at its unit's gate in the extracted core at its
+operating point (loop bench, Middlebrook's double injection). Their least phase margin is
+102.8 degrees (ss_cold).
 
 .. image:: img/mu.png
 
-9. Behavioural model
-====================
+10. Behavioural model
+=====================
 
 ``model/snare_band.va`` (OpenVAF, continuous-time) has the ports rfin, rfout, vdd and
 vss and these equations, each parameter an instance parameter:
@@ -184,12 +259,14 @@ vss and these equations, each parameter an instance parameter:
 The model bench (``benches/model.py``) fits these at each corner from block runs of the
 leaf schematics with the estimated wire loads of ``model/wire_loads.spice``. The driver
 block is loaded by the interstage and the power stage and gives the input impedance, the
-driver's gain over the band and its output at twelve input levels. The power stage block
-gives its gain and output impedance, and its output when driven at d3 with the driver's
-waveform (three harmonics) at each level. The cascade of the two gives the AM-AM that
-Rapp's curve is fitted to. The whole extracted chain, which the fit never sees, gives the
-S21 that the model is held to. The schematic chain (the same leaves and wire loads) is
-run beside it, so that the extraction's share of the difference can be seen.
+driver's gain from 0.1 to 20 GHz and its output at twelve input levels. The power stage
+block gives its gain and output impedance, and its output when driven at d3 with the
+driver's waveform (three harmonics) at each level. Each pole is fitted to its stage's
+gain from 3.1 GHz through the first 6 dB of its roll-off, and a fit that leaves a
+parameter at a bound of its search fails. The cascade of the two stages gives the AM-AM
+that Rapp's curve is fitted to. The whole extracted chain, which the fit never sees,
+gives the S21 that the model is held to. The schematic chain (the same leaves and wire
+loads) is run beside it, so that the extraction's share of the difference can be seen.
 
 The table gives the fitted parameters at each corner (SI units).
 
@@ -197,82 +274,99 @@ The table gives the fitted parameters at each corner (SI units).
    :start-after: .. model parameters
    :end-before: .. end
 
-In the band the driver shows no low-pass pole, because the peaking holds its gain flat
-to within 0.4 dB, so fp1 sits at the search's upper bound of 1 THz. The power stage's
-gain falls over the band at tt, ff_cold and ff_hot, where fp2 comes out at 15-31 GHz, and
-is flat at the slow corners. The rest of the model's S21 shape over the band comes from
-its input and output ports.
-
-The model's figures at 4 GHz are given below. s21_err_db is 0.29-0.69 dB (limit 1 dB),
-and 0.34-0.74 dB of it is the schematic's S21 over the extracted chain's: the estimated
-10 fF wire loads undercount the drawn core's MIM plates, pads and routes. The model
-against the schematic chain agrees within 0.05 dB.
+The model's figures at 4 GHz are given below. s21_err_db is at most 0.69 dB (ss_cold,
+limit 1 dB).
 
 .. include:: tables.rst
    :start-after: .. model figures
    :end-before: .. model parameters
 
-10. Compression and efficiency
+11. Compression and efficiency
 ==============================
 
-At 4 GHz and 2 dBm output the extracted transistors lie within 0.75 dB of small-signal
-gain at every corner (comp row). The model gives the output 1-dB compression point and
-the PAE there (section 9). OP1dB is at least 3.51 dBm (ss_hot), and PAE at OP1dB is
-9.8% at tt (the stretch row asks 4%). At ff_hot PAE falls to 2.7%: the supply power
-doubles to 117 mW, while OP1dB stays at 4.7 dBm because the compression there sets in
-softly (Rapp's p is 1.2).
+At 4 GHz and 2 dBm output the extracted transistors lie within 0.53 dB of small-signal
+gain at every corner (comp row, ss_cold worst). The model gives the output 1-dB
+compression point and the PAE there (section 10): OP1dB is at least 3.48 dBm (ss_cold),
+and PAE at OP1dB is 6.4% at tt (the stretch row asks 4%).
 
 ``make sweep`` runs the model from 3.1 to 4.8 GHz every 100 MHz at each corner, each
 corner's fit taken from its own block runs, and records the result in
-``results/compression_sweep.csv``, misses included (there are none). The plot shows it.
+``results/compression_sweep.csv``, misses included. The plot shows it.
 
 .. image:: img/compression.png
 
-Over the band OP1dB moves by 0.2 dB or less at any corner on the model, since its AM-AM
-is memoryless and only its gain shape and ports depend on frequency. The extracted chain
-was run at tt at three carriers to check this, in scratch transients of 20 ns at -25 dBm
-and -9 dBm available power (the fundamental over the last 4 ns). The table gives the gain
-at both drives and the output at the higher one.
+Over the band the model's OP1dB moves by 0.26 dB or less at any corner, since its AM-AM
+is memoryless and only its gain shape and ports depend on frequency. Its least is
+3.37 dBm (ss_cold, 4.8 GHz), and no point misses the op1db row's 2 dBm. PAE at OP1dB lies
+between 4.8% (ss_cold and ff_cold) and 8.4% (ff_hot) over the band.
 
-=======  ===============  ==============  ==============
-carrier  gain at -25 dBm  gain at -9 dBm  Pout at -9 dBm
-=======  ===============  ==============  ==============
-3.1 GHz  16.58 dB         15.89 dB        6.89 dBm
-4.0 GHz  16.72 dB         15.89 dB        6.89 dBm
-4.8 GHz  17.22 dB         16.06 dB        7.06 dBm
-=======  ===============  ==============  ==============
+12. Corner crossings
+====================
 
-At 4 GHz the transistors compress by 0.83 dB at 6.89 dBm out, in line with the model's
-OP1dB of 7.32 dBm. At 4.8 GHz they compress by 1.16 dB at 7.06 dBm out, where the model
-puts OP1dB at 7.41 dBm, so the model reads OP1dB about 0.4 dB high at the top of the
-band.
+``make crossings`` runs every row at the five corners above and at the five crossings
+that the ranges allow, on the extracted core, and writes ``results/crossings.csv``.
 
-11. Area and layout
+=================  =======  =========  ===========  ======
+crossing           MOS      R and C    temperature  supply
+=================  =======  =========  ===========  ======
+ff_hot_lowv        fast     low        85 C         1.62 V
+ss_lowrc_cold      slow     low        -40 C        1.62 V
+ss_lowrc_hot       slow     low        85 C         1.62 V
+ff_highrc_cold     fast     high       -40 C        1.98 V
+ff_highrc_hot      fast     high       85 C         1.98 V
+=================  =======  =========  ===========  ======
+
+In that run every binding row and every row of the project's own is met at all five
+crossings, and only the stretch row S22 misses (at both fast, high-R crossings). The table
+gives, at the crossings where release 1 missed rows, the release-2 figures beside release
+1's (both extracted, release 1's from its design notes; a blank was not recorded).
+
+==============  ==========  ==========  ===========  ===========  =========  =========
+crossing        S21 (dB)    release 1   comp (dB)    release 1    stress V   release 1
+==============  ==========  ==========  ===========  ===========  =========  =========
+ss_lowrc_hot    13.18       10.03       -0.57        -4.14        1.53       1.99
+ff_hot_lowv     16.35       12.79       -0.15        -2.54        1.43
+ff_highrc_cold  17.89                   -0.27                     1.74       2.03
+==============  ==========  ==========  ===========  ===========  =========  =========
+
+At ss_lowrc_hot main is 14.31 dB (9.76 dB in release 1). The lowest S21 of the ten
+corners, 13.18 dB, lies at that crossing, where the hot, slow devices' gm falls short of
+the constant-gm law while the low resistors lower the gm R products.
+
+13. Area and layout
 ===================
 
-snare_core measures 440.8 x 318.5 um (0.140 mm^2). It has zero DRC errors in the kit's
+snare_core measures 435.3 x 350.4 um (0.153 mm^2). It has zero DRC errors in the kit's
 KLayout deck and Magic's rules and matches its schematic in LVS
 (``signoff run signoff/snare_core.toml``). The RF chain runs along the top edge with the
-inductor pads facing out, the bias block and the bias-line bypass sit below it, and the
-80 pF supply bypass with its 10 ohm damping resistors lies along the bottom edge. The
-reference pair is a 3 x 3 common-centroid array with MNA at the centre, MPA and MPB are
-interdigitated, and the mirror's PMOS units and the R3 ladder are interleaved with
-dummies at the row ends. The supply paths are sized for the kit's average-current limits
-at ff_hot.
+inductor pads facing out and a vdd pin beside the L2 and LD3 pads, M4 is stacked on M3
+with a short, wide c3 plate between them, and the replica units sit beside their RF rows.
+The bias block and the bias-line bypass sit below the RF chain, and the 80 pF supply
+bypass with its 3.4 ohm damping resistors lies along the bottom edge. The reference pair
+is a 3 x 3 common-centroid array with MNA at the centre, MPA and MPB are interdigitated,
+and the mirror's PMOS copies share one array whose rows are ordered so that every copy's
+centroid lies at its centre. The supply paths are sized for the kit's average-current
+limits at 61 mA.
 
-12. Limitations
+14. Limitations
 ===============
 
-The following items are open and listed in ``signoff/pending``. Three corner crossings
-beyond the sign-off corners miss rows on the extracted core.
+The following items are open and listed in ``signoff/pending``.
 
-- Slow MOS with low R and C at 85 C and 1.62 V: S21, comp and main.
-- Fast MOS with low R and C at 85 C and 1.62 V: comp.
-- Fast MOS with high R and C at -40 C and 1.98 V: stress.
+- The stretch row S22 misses -10 dB at tt, at the slow corners and at both fast, high-R
+  crossings, -7.97 dB at worst (ss_hot), because R_LD stays at 105 ohm for the
+  compression row (section 7).
+- The burst power-down pin, its wake-up, the LEF view and the model's power-down are
+  not built yet.
 
-The drop resistors' DC spread under the constant-gm bias is wider than the window between
-compression and stress there. The mend is a cascode on M3 with R_D beside L2, a change of
-architecture.
+The following limits are stated but not listed, since no row misses.
 
-The model's compression does not depend on frequency; against the extracted chain it
-reads OP1dB about 0.4 dB high at 4.8 GHz (section 10).
+- The gain change at 2 dBm out reaches -0.52 dB at ss_cold, inside the row's 1 dB but
+  0.02 dB past the design target of 0.5 dB.
+- The model's two poles are fitted to the roll-off above the band, so its S21 falls over
+  the band while the transistors' rises with the peaking. At tt the model gives 18.76,
+  18.18 and 17.58 dB at 3.1, 4.0 and 4.8 GHz, and the extracted chain 16.96, 18.08 and
+  18.79 dB (``results/compression_sweep.csv``, ``make touchstone``). The model holds at
+  4 GHz, where model_s21 judges it, and its compression sweep over the band inherits
+  this gain error.
+- The model's compression does not depend on frequency.

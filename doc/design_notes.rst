@@ -383,7 +383,7 @@ S22 and the group delay as penalties).
     return to the core's vdd, so the power stage's RF current through the lead and the
     bypass reaches d2 (S12 -31 dB at 1.3 GHz); with an ideal supply mu was 1.69 there.
     Fix: the bypass keeps its 80 pF but puts 8 units straight on vdd and 56 behind RQ,
-    lowered from 10 to 3.3 ohm (30 units); mu above 0.9 GHz is now 1.25 or more at every
+    lowered from 10 to 3.4 ohm (30 units); mu above 0.9 GHz is now 1.25 or more at every
     corner and crossing, and 1.05 at 0.1 GHz.
 45. **At 1.5 units of I_ref a finger the gain change at 2 dBm out was -0.54 dB at
     ss_cold.** Fix: the R3 copy at 1.75 units (MP3 56 fingers, MC3 28), I3 28.7 mA at

@@ -127,7 +127,7 @@ five corner crossings (results/crossings.csv). Results now are those of release 
        damp the resonance (entry 16)
      - signoff run, rows mu, ring, s21, comp, main; sp prints zvdd_max_ohm
      - met, extracted: mu 1.054 least, ring -62.0 dB worst, supply impedance at most
-       3.8 ohm; in release 2 the damping is 3.3 ohm with a tenth of the 80 pF undamped,
+       3.8 ohm; in release 2 the damping is 3.4 ohm with a tenth of the 80 pF undamped,
        since L2 and LD3 share the pin (entry 44)
    * - N5
      - I_ref trace alternates 2% every step in the main bench

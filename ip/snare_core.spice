@@ -13,7 +13,7 @@ xis vss d3 g3 vg3 interstage
 xps vdd vss g3 vcas3 dout out power_stage
 
 * ---- supply bypass -----------------------------------------------------------
-* 80 pF, a tenth straight on vdd and the rest behind RQ: 3.3 ohm damps the
+* 80 pF, a tenth straight on vdd and the rest behind RQ: 3.4 ohm damps the
 * lead-bypass resonance near 0.6 GHz and keeps the pin's impedance low at
 * 1.4 GHz, where L2 and LD3 share it and mu otherwise fell to 1.007
 xcb1  vdd  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=8

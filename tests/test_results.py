@@ -115,3 +115,9 @@ def test_readme_table_of_a_sim_holds_its_benches_rows(at_root, tmp_path):
     names = [line.split(" | ")[0].lstrip("| ") for line in lines[2:]]
     assert names == ["s21", "s21_mc", "s22", "op1db"]
     assert lines[2].endswith(f"| `signoff sim {CONFIG} sp model` |")
+
+
+def test_configured_and_layout_netlists_read_as_the_extraction():
+    found = [("tt", 1.0, "configured"), ("tt", 2.0, "layout"), ("ss_cold", 3.0, "schematic")]
+    assert runs.figures_at(found, "tt") == ([1.0, 2.0], ["extracted"])
+    assert runs.figures_at(found, "ss_cold") == ([3.0], ["schematic"])

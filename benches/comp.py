@@ -37,6 +37,7 @@ SRC_TOL_DB     = 0.01             # measured source against the drive asked for
 P1DB_DB        = -1.0             # gain change at the output 1-dB compression point
 P1DB_START_DB  = 4.0              # first drive, this far above the 2 dBm drive
 P1DB_SLOPE     = (-1.0, -0.02)    # dB of gain change a dB of drive, secant limits
+P1DB_FIRST_SLOPE = -0.2           # dB/dB, before two points give a secant
 P1DB_TRANSIENTS = 8
 
 # ---- probes (schematic names) ------------------------------------------------
@@ -108,17 +109,28 @@ def emf_for(pavail):
     return math.sqrt(8.0 * R0 * 1e-3 * 10.0 ** (pavail / 10.0))
 
 
-def next_pavail(history):
-    """Next drive from [(Pavail, Pout), ...] in dBm: a secant, slope 1 at first."""
+def secant(history, target, slopes, first_slope):
+    """Next drive in dBm from [(Pavail, y), ...] toward y = target.
+
+    The secant of the last two points, first_slope before there are two, held
+    to slopes; the step is held to MAX_STEP_DB and the drive to MAX_PAVAIL_DBM.
+    """
     x1, y1 = history[-1]
-    slope = 1.0
+    slope = first_slope
     if len(history) > 1:
         x0, y0 = history[-2]
-        # a compressing chain flattens; a noisy pair can even fall
-        slope = (y1 - y0) / (x1 - x0) if x1 != x0 else 1.0
-        slope = min(max(slope, SLOPE_RANGE[0]), SLOPE_RANGE[1])
-    step = min(max((TARGET_DBM - y1) / slope, -MAX_STEP_DB), MAX_STEP_DB)
+        slope = (y1 - y0) / (x1 - x0) if x1 != x0 else first_slope
+        slope = min(max(slope, slopes[0]), slopes[1])
+    step = min(max((target - y1) / slope, -MAX_STEP_DB), MAX_STEP_DB)
     return min(x1 + step, MAX_PAVAIL_DBM)
+
+
+def next_pavail(history):
+    """Next drive from [(Pavail, Pout), ...] in dBm: a secant, slope 1 at first.
+
+    A compressing chain flattens, and a noisy pair can even fall.
+    """
+    return secant(history, TARGET_DBM, SLOPE_RANGE, 1.0)
 
 
 def search(measure, s21_db):
@@ -149,17 +161,10 @@ def search_compression(measure, s21_db):
     measure(Pavail) gives the gain change in dB; a secant on it, whose slope is held
     negative, stops within TOL_DB of P1DB_DB or raises MeasError.
     """
-    history = [(TARGET_DBM - s21_db + P1DB_START_DB, None)]
-    history[0] = (history[0][0], measure(history[0][0]))
-    slope = -0.2
+    pavail = TARGET_DBM - s21_db + P1DB_START_DB
+    history = [(pavail, measure(pavail))]
     while abs(history[-1][1] - P1DB_DB) > TOL_DB and len(history) < P1DB_TRANSIENTS:
-        x1, y1 = history[-1]
-        if len(history) > 1:
-            x0, y0 = history[-2]
-            slope = (y1 - y0) / (x1 - x0) if x1 != x0 else slope
-            slope = min(max(slope, P1DB_SLOPE[0]), P1DB_SLOPE[1])
-        step = min(max((P1DB_DB - y1) / slope, -MAX_STEP_DB), MAX_STEP_DB)
-        pavail = min(x1 + step, MAX_PAVAIL_DBM)
+        pavail = secant(history, P1DB_DB, P1DB_SLOPE, P1DB_FIRST_SLOPE)
         history.append((pavail, measure(pavail)))
     pavail, delta = history[-1]
     if abs(delta - P1DB_DB) > LAST_TOL_DB:
@@ -363,27 +368,23 @@ def measure(args):
 
         if args.p1db:
             search_compression(gain_change, s21_db)
-            last = runs[-1]
-            return check_finite({
-                "op1db_dbm": last["pout_dbm"],
-                "gain_delta_db": last["pout_dbm"] - last["pin_dbm"] - s21_db,
-                "s21_4g_db": s21_db,
-                **{name: last[name] for name in P1DB_FIGURES if name in last},
-            })
-
-        search(pout, s21_db)
+        else:
+            search(pout, s21_db)
         last = runs[-1]
-        if abs(last["pout_dbm"] - TARGET_DBM) > TOL_DB:
+        if not args.p1db and abs(last["pout_dbm"] - TARGET_DBM) > TOL_DB:
             bench.note(f"search: {len(runs)} transients, last within {LAST_TOL_DB:g} dB "
                        f"({last['pout_dbm'] - TARGET_DBM:+.3f} dB)", echo=True)
         if vdd is not None and abs(last["vdd_v"] - vdd) > 1e-3:
             raise MeasError(f"the simulated supply is {last['vdd_v']:.4f} V, SIGNOFF_VDD says {vdd:g} V")
-        return check_finite({
+        figures = {
             "gain_delta_db": last["pout_dbm"] - last["pin_dbm"] - s21_db,
             "s21_4g_db": s21_db,
-            **{name: last[name] for name in FIGURES if name in last},
+            "op1db_dbm": last["pout_dbm"],
+            **last,
             **bench.op,
-        })
+        }
+        return check_finite({name: figures[name]
+                             for name in (P1DB_FIGURES if args.p1db else FIGURES)})
     finally:
         bench.log.close()
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# benches.py: figures of the sp, startup and main benches
+# benches.py: figures of the sp, startup, main and wake benches
 # ------------------------------------------------------------------------------
 
 import math
@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 
-from rfmeas import band, oppoint, sparams, startup, tran, wrdata
+from rfmeas import band, oppoint, sparams, startup, tran, wake, wrdata
 from rfmeas.errors import MeasError
 
 # ---- sp bench ----------------------------------------------------------------
@@ -35,6 +35,10 @@ GAIN_WINDOW    = (3.002e-6, BURST_FALL)                # 10 periods on the flat 
 RING_WINDOW    = (BURST_T1 + 2e-9, BURST_T1 + 4e-9)
 RING_REFERENCE = GAIN_WINDOW
 IREF_WINDOW    = (2.5e-6, BURST_T0)                    # bias settled, no burst yet
+
+# ---- wake bench --------------------------------------------------------------
+WAKE_FILE  = "wake.dat"
+WAKE_NAMES = ("time",) + wake.COLUMNS
 
 
 def _file(folder, name):
@@ -112,6 +116,12 @@ def main_figures(folder):
     if MAIN_IREF in tr:
         out["iref_ua"] = tran.window_mean(t, tr[MAIN_IREF], *IREF_WINDOW) * 1e6
     return out
+
+
+def wake_figures(folder):
+    """wake bench figures (wake.figures)."""
+    tr = wrdata.read(_file(folder, WAKE_FILE), names=WAKE_NAMES, min_rows=2)
+    return wake.figures(tr)
 
 
 def check_finite(figures):

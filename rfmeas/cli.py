@@ -33,12 +33,13 @@ def _vdd(arg):
 
 
 def _parser():
-    parser = argparse.ArgumentParser(prog="rfmeas",
-                                     description="figures of the sp, startup and main benches")
+    parser = argparse.ArgumentParser(
+        prog="rfmeas", description="figures of the sp, startup, main and wake benches")
     sub = parser.add_subparsers(dest="command", required=True)
     for name, text in (("sp", "S-parameters, group delay, mu and bias from the sp bench"),
                        ("startup", "start-up figures from the startup bench"),
-                       ("main", "gain and ring-down from the main bench")):
+                       ("main", "gain and ring-down from the main bench"),
+                       ("wake", "wake-up, sleep and standby figures from the wake bench")):
         cmd = sub.add_parser(name, help=text)
         cmd.add_argument("dir", nargs="?", help="run folder (default $SIGNOFF_DIR)")
         if name == "startup":
@@ -79,8 +80,10 @@ def main(argv=None):
             figures = benches.sp_figures(folder)
         elif args.command == "startup":
             figures = benches.startup_figures(folder, _vdd(args.vdd))
-        else:
+        elif args.command == "main":
             figures = benches.main_figures(folder)
+        else:
+            figures = benches.wake_figures(folder)
         benches.check_finite(figures)
     except MeasError as exc:
         print(f"error: {exc}")

@@ -61,6 +61,42 @@ def fundamental(t, v, f0, t0, t1):
     return complex(2.0 / n * np.sum(vk * np.exp(-2j * np.pi * f0 * tk)))
 
 
+def envelope(t, v, f0, t0, periods):
+    """Peak amplitude of v at f0 in each of `periods` whole periods from t0.
+
+    Each period is one DFT, on the resampled points of fundamental:
+        |X_p| = (2 / M) |sum_k v(t_pk) exp(-j 2 pi f0 t_pk)|,  k = 0 .. M - 1
+    """
+    t, v = _check_trace(t, v)
+    if not f0 > 0:
+        raise MeasError(f"envelope: frequency {f0!r} is not positive")
+    if periods < 1:
+        raise MeasError(f"envelope: {periods} periods, at least 1 needed")
+    t_end = t0 + periods / f0
+    _check_window(t, t0, t_end, "envelope")
+    native = np.count_nonzero((t >= t0) & (t <= t_end))
+    per_period = max(MIN_PER_PERIOD, math.ceil(native / periods))
+    tk = t0 + np.arange(periods * per_period) / (per_period * f0)
+    xk = np.interp(tk, t, v) * np.exp(-2j * np.pi * f0 * tk)
+    return np.abs(2.0 / per_period * xk.reshape(periods, per_period).sum(axis=1))
+
+
+def period_means(t, v, f0, t0, periods):
+    """Mean of v over each of `periods` whole periods of f0 from t0, by trapezoids."""
+    t, v = _check_trace(t, v)
+    if not f0 > 0:
+        raise MeasError(f"period means: frequency {f0!r} is not positive")
+    if periods < 1:
+        raise MeasError(f"period means: {periods} periods, at least 1 needed")
+    edges = t0 + np.arange(periods + 1) / f0
+    _check_window(t, t0, edges[-1], "period means")
+    inner = (t > t0) & (t < edges[-1])
+    tw = np.union1d(t[inner], edges)
+    vw = np.interp(tw, t, v)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw))))
+    return np.diff(np.interp(edges, tw, area)) * f0
+
+
 def window_mean(t, v, t0, t1):
     """(1 / (t1 - t0)) integral v dt over [t0, t1], by trapezoids."""
     t, v = _check_trace(t, v)

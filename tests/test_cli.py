@@ -111,7 +111,7 @@ def test_main(run_folder):
     assert fig["iref_ua"] == pytest.approx(120.0, rel=1e-5)
 
 
-@pytest.mark.parametrize("command", ["sp", "startup", "main"])
+@pytest.mark.parametrize("command", ["sp", "startup", "main", "wake"])
 def test_missing_run_output_exits_1(tmp_path, command):
     status, out = run_cli(command, tmp_path, env={"SIGNOFF_VDD": "1.8"})
     assert_refused(status, out, "missing")

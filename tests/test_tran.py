@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from rfmeas import MeasError, wrdata
-from rfmeas.tran import fundamental, half_peak_to_peak, ring_ratio_db, window_mean
+from rfmeas.tran import (envelope, fundamental, half_peak_to_peak, period_means, ring_ratio_db,
+                         window_mean)
 
 F0 = 4e9
 A = 0.37
@@ -61,6 +62,33 @@ def test_burst_source_from_ngspice(deck_run):
     assert np.ptp(np.diff(d["time"][d["time"] > 3.002e-6])) > 1e-13  # uneven steps
     x = fundamental(d["time"], d["vsrc"], F0, 3.002e-6, 3.0045e-6)
     assert abs(x) == pytest.approx(np.sqrt(8 * 50 * 10e-6), rel=1e-3)
+
+
+def test_envelope_follows_each_period():
+    """A tone stepped from 1 to 0.25 at a period's edge, on uneven points."""
+    t = uneven_time(t_end=5e-9)
+    amp = np.where(t < 2e-9, 1.0, 0.25)
+    v = 0.3 + amp * A * np.cos(2 * np.pi * F0 * t + 0.4)
+    env = envelope(t, v, F0, 0.5e-9, 12)
+    assert env[:6] == pytest.approx(A, rel=2e-3)
+    assert env[7:] == pytest.approx(0.25 * A, rel=2e-3)  # the step's own period mixes both
+
+
+def test_envelope_window_outside_the_trace_raises():
+    t = uneven_time()
+    with pytest.raises(MeasError, match="outside the trace"):
+        envelope(t, np.cos(2 * np.pi * F0 * t), F0, 1e-9, 12)
+    with pytest.raises(MeasError, match="at least 1"):
+        envelope(t, np.cos(2 * np.pi * F0 * t), F0, 1e-9, 0)
+
+
+def test_period_means_remove_the_tone():
+    t = uneven_time()
+    v = 2.0 + np.sin(2 * np.pi * F0 * t) + np.where(t < 1.5e-9, 0.0, 1.0)
+    means = period_means(t, v, F0, 0.5e-9, 8)
+    assert means == pytest.approx([2, 2, 2, 2, 3, 3, 3, 3], abs=2e-3)
+    assert period_means(t, v, F0, 0.5e-9, 8).sum() / 8 == pytest.approx(
+        window_mean(t, v, 0.5e-9, 2.5e-9), rel=1e-12)
 
 
 def test_window_mean_weighs_by_time():

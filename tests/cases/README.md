@@ -26,6 +26,15 @@ complex, each line ending in a newline as ngspice writes it).
 | `bad_header_only.dat` | the header and no row | MeasError: header without numbers |
 | `bad_empty.dat` | an empty file (zero bytes) | MeasError: empty |
 
+## The wake bench's stand-in (`wake_clean.sp`)
+
+`tests/test_wake.py` runs this deck once: the wake bench's supply ramp, pd timing (behind
+200 ohm) and 4 GHz tone, with behavioural sources in place of the IP, so that every
+figure has a closed form (its header gives them). The other wake cases are this trace
+edited in memory by the test (an output that never settles or is dead, a supply current
+that never falls, a pd with no edge or one out of place, a trace cut short), or written
+back to a file by it (a missing column, a cut line, a garbled number).
+
 ## The comp bench's stand-in (`comp_standin/`)
 
 `tests/test_comp.py` runs `benches/comp.py` end to end on a small class-A amplifier of

@@ -17,7 +17,10 @@ vdd supply 0 {vdd}
 xlead supply vdd supply_lead
 * iref_mon tied to vdd through an ammeter
 vmon vdd mon 0
-xdut vdd 0 p1 p2 mon snare_band
+* pd held low, driven through 200 ohm as a logic pad drives it
+vpd  pdsrc 0 0
+rpd  pdsrc pd 200
+xdut vdd 0 p1 p2 mon pd snare_band
 * 50 ohm source, 1 V for .ac, a 4 GHz sine for .tran
 vs src 0 dc 0 ac 1 sin(0 {amp} 4e9)
 rs src p1 50

@@ -16,7 +16,10 @@ xlead supply vdd supply_lead
 
 * iref_mon tied to vdd through an ammeter
 vmon vdd mon 0
-xdut vdd 0 p1 p2 mon snare_band
+* pd held low, driven through 200 ohm as a logic pad drives it
+vpd  pdsrc 0 0
+rpd  pdsrc pd 200
+xdut vdd 0 p1 p2 mon pd snare_band
 
 * RF ports, 50 ohm each
 rs p1 0 50

@@ -20,7 +20,10 @@ xlead supply vdd supply_lead
 vmon  vdd mon 0
 
 * ---- device and burst source -------------------------------------------------
-xdut vdd 0 p1 p2 mon snare_band
+* pd held low, driven through 200 ohm as a logic pad drives it
+vpd  pdsrc 0 0
+rpd  pdsrc pd 200
+xdut vdd 0 p1 p2 mon pd snare_band
 * the burst: a raised-cosine envelope times the carrier, behind 50 ohm
 bsrc src 0 v = amp * sin(2*pi*f0*(time - tb)) *
 + ( time < tb ? 0 :

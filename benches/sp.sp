@@ -20,7 +20,10 @@ vmon  vdd mon 0
 
 * ---- device and ports --------------------------------------------------------
 * each port driven in turn by 1 V AC behind 50 ohm
-xdut vdd 0 p1 p2 mon snare_band
+* pd held low, driven through 200 ohm as a logic pad drives it
+vpd  pdsrc 0 0
+rpd  pdsrc pd 200
+xdut vdd 0 p1 p2 mon pd snare_band
 v1   s1 0 dc 0 ac 1
 r1   s1 p1 50
 v2   s2 0 dc 0 ac 0

@@ -14,7 +14,10 @@ xlead supply vdd supply_lead
 vmon  vdd mon 0
 
 * ---- device, RF ports idle on 50 ohm -----------------------------------------
-xdut vdd 0 p1 p2 mon snare_band
+* pd held low, driven through 200 ohm as a logic pad drives it
+vpd  pdsrc 0 0
+rpd  pdsrc pd 200
+xdut vdd 0 p1 p2 mon pd snare_band
 r1   p1 0 50
 r2   p2 0 50
 

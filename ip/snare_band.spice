@@ -4,8 +4,8 @@
 * The inductors are off-core parts of Q = 10 at 4 GHz (ind_q10); rdc is each
 * part's DC resistance, and the README gives the range the design tolerates.
 
-.subckt snare_band vdd vss rfin rfout iref_mon
-xcore vdd vss rfin fb g1 d2 d3 dout out iref_mon snare_core
+.subckt snare_band vdd vss rfin rfout iref_mon pd
+xcore vdd vss rfin fb g1 d2 d3 dout out iref_mon pd snare_core
 
 * LG1 2.09 nH: gate inductor behind the feedback take-in; it lifts the gate
 * drive toward 4.8 GHz, and with Cgs1 resonates above the band, where R_GS

@@ -3,11 +3,11 @@
 * ------------------------------------------------------------------------------
 * The leaf blocks are defined in their own files and supplied by signoff.
 
-.subckt snare_core vdd vss rfin fb g1 d2 d3 dout out iref_mon
+.subckt snare_core vdd vss rfin fb g1 d2 d3 dout out iref_mon pd
 
 * ---- blocks ------------------------------------------------------------------
 xref vdd vss vbp vbn bias_ref
-xmir vdd vss vbp vbn vg1 vg3 vcas vcas3 iref_mon bias_mirror
+xmir vdd vss vbp vbn vg1 vg3 vcas vcas3 iref_mon pd bias_mirror
 xdrv vdd vss rfin fb g1 vg1 vcas d2 d3 driver
 xis vss d3 g3 vg3 interstage
 xps vdd vss g3 vcas3 dout out power_stage

@@ -35,8 +35,8 @@ xwout  out      vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 .ends power_stage_wl
 
 * ---- bias mirror: lines about 200 um, inner nets about 60 um -------------------
-.subckt bias_mirror_wl vdd vss vbp vbn vg1 vg3 vcas vcas3 iref_mon
-xleaf   vdd vss vbp vbn vg1 vg3 vcas vcas3 iref_mon bias_mirror
+.subckt bias_mirror_wl vdd vss vbp vbn vg1 vg3 vcas vcas3 iref_mon pd
+xleaf   vdd vss vbp vbn vg1 vg3 vcas vcas3 iref_mon pd bias_mirror
 xwvg1   vg1          vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xwvcas  vcas         vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xwvg3   vg3          vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

@@ -17,7 +17,7 @@ vmon  monp 0 pwl(0 0 {tramp} {vdd} 20u {vdd})
 
 * ---- bias blocks and loads ---------------------------------------------------
 xref vddb 0 vbp vbn bias_ref
-xmir vddb 0 vbp vbn vg1 vg3 vcas vcas3 monp bias_mirror
+xmir vddb 0 vbp vbn vg1 vg3 vcas vcas3 monp 0 bias_mirror
 
 * the core's bypass capacitors on the bias lines
 cg1  vg1  0 2p

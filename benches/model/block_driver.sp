@@ -12,7 +12,7 @@ vvss vss 0 0
 vdd  vdd 0 {vdd}
 vmon vdd mon 0
 xref vdd vss vbp vbn bias_ref_wl
-xmir vdd vss vbp vbn vg1 vg3 vcas vcas3 mon bias_mirror_wl
+xmir vdd vss vbp vbn vg1 vg3 vcas vcas3 mon vss bias_mirror_wl
 @BYPASS@
 
 * ---- driver, 50 ohm source -----------------------------------------------------

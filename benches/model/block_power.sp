@@ -11,7 +11,7 @@
 vvss vss 0 0
 vdd  vdd 0 {vdd}
 xref vdd vss vbp vbn bias_ref_wl
-xmir vdd vss vbp vbn vg1 vg3 vcas vcas3 vdd bias_mirror_wl
+xmir vdd vss vbp vbn vg1 vg3 vcas vcas3 vdd vss bias_mirror_wl
 @BYPASS@
 
 * ---- power stage, d3 driven by ideal sources -----------------------------------

@@ -14,7 +14,10 @@
 vdde  supe 0 {vdd}
 xlde  supe vdde supply_lead
 vmone vdde mone 0
-xext  vdde 0 pe1 pe2 mone snare_band
+* pd held low through 200 ohm, as a logic pad drives it
+vpde  pdse 0 0
+rpde  pdse pde 200
+xext  vdde 0 pe1 pe2 mone pde snare_band
 ve    se 0 dc 0 ac 1
 rse   se pe1 50
 rle   pe2 0 50
@@ -23,7 +26,9 @@ rle   pe2 0 50
 vdds  sups 0 {vdd}
 xlds  sups vdds supply_lead
 vmons vdds mons 0
-xsch  vdds 0 ps1 ps2 mons snare_band_schematic
+vpds  pdss 0 0
+rpds  pdss pds 200
+xsch  vdds 0 ps1 ps2 mons pds snare_band_schematic
 vs    ss 0 dc 0 ac 1
 rss   ss ps1 50
 rls   ps2 0 50

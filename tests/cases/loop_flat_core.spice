@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * xm1u is X3 and xm3u is X5, written source first. The cut moves only their
 * gates, onto vg1_r1 and vg3_r3; X0 (M1) and X8, X9 (M3) keep theirs.
-.subckt snare_core vdd vss rfin fb g1 d2 d3 dout out iref_mon
+.subckt snare_core vdd vss rfin fb g1 d2 d3 dout out iref_mon pd
 X0 xdrv_s2 xdrv_g1i vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.15
 X1 xmir_vcasr xmir_vbp vdd vdd sky130_fd_pr__pfet_01v8 ad=2.18 pd=15.29 as=2.18 ps=15.29 w=15 l=1.5
 X2 vg1 xmir_vcasr xmir_m1d vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15

@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 * Devices are renumbered and inner nets renamed INSTANCE_NET; M3 and M4 are each
 * split into two lines of 32 fingers, one of them written source first.
-.subckt snare_core vdd vss rfin fb g1 d2 d3 dout out iref_mon
+* pd is a port alone: the stand-in has no power-down
+.subckt snare_core vdd vss rfin fb g1 d2 d3 dout out iref_mon pd
 I0 vdd vbn dc 100u
 X0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 X1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

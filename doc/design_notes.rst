@@ -459,3 +459,52 @@ signoff/snare_band.toml sp`` on the extraction.
 56. **The two-unit R_D bank shorted vdd to d2 in LVS.** Placed from the M2 row's right
     edge outward, the second unit's lower head took a via1 onto metal beyond the d2 plate.
     Fix: the bank ends 0.77 um inside the plate's right edge, whatever its unit count.
+
+10. Burst power-down
+====================
+
+Runs: ``signoff sim signoff/snare_band.toml bias --schematic`` at tt, ss_cold and ff_hot,
+and the wake bench (``benches/wake.sp``) with ``--schematic`` at the five corners, each
+time against the release-2 schematic of ``bias_mirror``.
+
+57. **A source follower could not drive the cascode lines at 1.62 V.** Its gate would sit
+    one Vgs, with body effect, above the line: about 1.35 V plus 0.7 V for vcas and 1.5 V
+    plus 0.7 V for vcas3 at ss_cold, above the supply. Fix: each line has a driver of its
+    own that repeats its replica branch at a larger current. vcas comes from a copy of
+    5 I_ref into RL = RC / 20 over a four-finger copy of the R1 stack (M2L over M1L), so
+    vcas = vgl + 5 I_ref RL equals vcasr; vcas3 from 4.5 I_ref into a three-finger MGL
+    over the vcas3r divider in three parallel units. pd cuts each copy at its drain,
+    opens the vcas3 divider at its foot and pulls both lines to vss. Since the driver of
+    vcas no longer returns a quarter unit into vg1, MP1 grew from three quarters of a
+    unit to one.
+58. **Cutting long copies kicked vbp at wake.** With the line copies at the units' length
+    (2400 and 2160 um of 1.5 um pfet), vbp fell 36 mV at wake and took about 150 ns to
+    recover (tt): the copies' gate charge changes as they move from triode to saturation,
+    and vbp holds about 100 pF of gate behind the 1/gm of MPB. Every copy then carried
+    up to 20% more: vg1 rose 40 mV and vg3 70 mV, the lines overshot by 180 mV and the
+    output sagged 1 dB over the next 300 ns, so no settled value existed within the
+    window. Fix: the two line copies at L = 0.5 um, with W/L halved, since a 0.5 um pfet
+    carries 2.00-2.17 times the current of a 1.5 um one at equal W/L over the five corners
+    (19 times less gate area). The kick fell to 6 mV, the drift of vg1 and vg3 across
+    power-down to 3.2 mV or less, and vcas and vcas3 moved by 21 and 16 mV at ss_cold and
+    under 8 mV elsewhere against the long copies.
+59. **The divider switch moved Vs4 by 15 mV.** MNSG (40 um) has about 11 ohm at tt in
+    series with RGL's 447 ohm. Fix: RGL's units are 0.16 um shorter than RG's.
+
+The wake bench on the schematic, pd falling after 3 us of power-down, gives:
+
+=========  =======  =============  ========  ============  ============  ==============
+corner     wake     pd current     sleep     vg1 drift     vg3 drift     vcas, vcas3
+           (ns)     (mA)           (ns)      (mV)          (mV)          settled (ns)
+=========  =======  =============  ========  ============  ============  ==============
+tt         19.6     0.88           4.6       1.7           2.5           30.8, 29.8
+ss_cold    37.2     0.60           5.4       1.5           2.4           47.5, 52.7
+ss_hot     26.5     0.75           7.1       1.8           3.2           41.6, 33.5
+ff_cold    15.0     1.02           3.0       1.3           1.7           43.0, 24.0
+ff_hot     11.3     1.34           3.9       1.6           2.3           47.2, 17.8
+=========  =======  =============  ========  ============  ============  ==============
+
+The standby current misses its 1 mA target at ff_cold and ff_hot (1.34 mA, against the
+row's 1.5 mA): besides the 8.25 I_ref of the reference, monitor, vbpc divider and both
+replica stacks, the vcas3r divider draws vdd / 4.74 kohm. The lines settle within 10 mV
+in 53 ns at ss_cold, past the 30 ns aimed at, while the output is within 1 dB after 37 ns.

@@ -13,7 +13,9 @@ stress. Both stages draw their bias from a beta-multiplier constant-gm reference
 res_high_po as the gain- and match-setting resistors, copied by cascoded mirrors into stacked
 replicas held at their RF devices' drain voltages, so that gm x R, and with it gain and input
 resistance, holds over process and temperature without trim. The five inductors are lumped
-models of Q = 10 at 4 GHz outside the core.
+models of Q = 10 at 4 GHz outside the core. A power-down pin `pd` gates the RF chain between
+bursts: it pulls the two cascode lines to vss and keeps the bias, the replicas and the gate
+networks charged, so the chain wakes in the recharge time of the lines.
 
 ```
                         vdd   vdd                       vdd    vdd
@@ -21,6 +23,8 @@ models of Q = 10 at 4 GHz outside the core.
                         L2*   R_D                       LD3*   R_LD    | bias_ref |--->| bias_mirror |--> vg1 vcas
                          |     |                         |      |      | + start  |    | stacked     |--> vg3 vcas3
                          +--+--+                         +--+---+      +----------+    | replicas    |--> iref_mon
+                            |                               |                          | line drivers|
+                            |                               |                   pd --->| pd buffer   |
                             |                               |                          +-------------+
 rfin -CIN- fb -LG1*- g1 -[M1+M2]- d2 -L3*- d3 -CINT- g3 -[M3+M4]- dout -COUT- out -LOUT*- rfout
            |        vg1    vcas            |        vg3  vcas3                 |
@@ -30,6 +34,19 @@ rfin -CIN- fb -LG1*- g1 -[M1+M2]- d2 -L3*- d3 -CINT- g3 -[M3+M4]- dout -COUT- ou
    * external lumped inductor, Q = 10 at 4 GHz; L2 and LD3 return to vdd pins of the core;
      everything else is inside snare_core
 ```
+
+## Ports
+
+The IP is the subcircuit `snare_band` in `ip/snare_band.spice`, with these ports.
+
+| port | direction | function |
+|---|---|---|
+| vdd | supply | 1.62-1.98 V, through the stated supply lead (1 nH, 0.05 ohm, 251 ohm across) |
+| vss | ground | the one ground of the core, substrate included |
+| rfin | input | RF input, 50 ohm, DC blocked inside |
+| rfout | output | RF output into 50 ohm, DC blocked inside |
+| iref_mon | output | sinks a 1:1 copy of the reference current; tie it to vdd |
+| pd | input | power-down, vdd-level CMOS, high = down; wake within 100 ns, standby at most 1.5 mA |
 
 ## Results
 
@@ -78,6 +95,7 @@ make readme      # the table of results above, from the last `make test`
 make crossings   # results/crossings.csv: every row at the five corners and five crossings
 make p1db        # results/p1db.csv: the extracted core at its output 1-dB compression point
 make png         # doc/img/layout.png from the GDS ($PYTHON_EXE with the klayout module)
+make lef         # build/lef/snare_core.lef, the core's abstract view, from the GDS (batch Magic)
 ```
 
 `signoff` is a tool this project needs: it is on the machine's PATH (`signoff help`), and it
@@ -125,8 +143,9 @@ the table in the datasheet.
 
 ## Logic checks
 
-snare-band has no logic: no digital block acts during any run, and the IP has no register
-or control pin. The specification's logic checks (a self-checking bench around a logic
+snare-band has no logic: no digital block acts during any run, and the IP has no register.
+Its one control pin, `pd`, drives a buffer of two inverters whose outputs switch the cascode
+lines, simulated at transistor level with the rest of the chain in the wake bench. The specification's logic checks (a self-checking bench around a logic
 model, the reset test in Icarus Verilog and the stock OpenROAD flow with its slack) have
 nothing to run on, so they do not apply. signoff reports its logic, Liberty and timing
 checks as not applicable for the same reason (`models.no_liberty` in the locked limits).
@@ -155,8 +174,9 @@ stress grows.
 
 The planted faults are caught at all five corners: F1 (the start-up device's drain on vbn,
 in the schematic and the layout) by ref_start and main, F2 (the R3 replica's unit M3u drawn
-as two fingers, in both) by i3_ratio and by op1db on the model, and F3 (a mirror unit's
-drain strapped to the other output, in the layout alone) by LVS.
+as two fingers, in both) by i3_ratio and by op1db on the model, F3 (a mirror unit's drain
+strapped to the other output, in the layout alone) by LVS, and F4 (the vcas3 line's
+pull-down driven by the wrong polarity of the pd buffer, in both) by pd_current_ma.
 
 ## Layout
 
@@ -173,7 +193,7 @@ ip/         one block a file, hand-written SPICE: bias_ref, bias_mirror, driver,
             power_stage (the leaf cells), snare_core, snare_band (the levels above), ind_q10
 layout/     snare_core.tcl (the top script), parts/ (bias, RF chain, bypass), png.py
 model/      snare_band.va (the Verilog-A model), wire_loads.spice (the block decks' wire loads)
-benches/    plain ngspice decks sp.sp, startup.sp, main.sp; the command benches comp.py,
+benches/    plain ngspice decks sp.sp, startup.sp, main.sp, wake.sp; the command benches comp.py,
             loop.py and model.py with their deck templates (model/ holds the model's);
             supply_lead.spice; blocks/ the bias's own decks
 rfmeas/     measurement code: wrdata reader, S-parameters, group delay, mu, DFT, start-up,

@@ -27,8 +27,8 @@ import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 from PIL import Image  # noqa: E402
 
-from rfmeas import MeasError, band, sparams, wrdata  # noqa: E402
-from rfmeas.benches import STARTUP_NAMES  # noqa: E402
+from rfmeas import MeasError, band, sparams, tran, wake, wrdata  # noqa: E402
+from rfmeas.benches import STARTUP_NAMES, WAKE_NAMES  # noqa: E402
 from rfmeas.startup import T_END  # noqa: E402
 
 # ---- corners and their lines ---------------------------------------------------
@@ -59,6 +59,8 @@ MU_TICKS = (1, 2, 5, 10, 20)
 COMPRESSION_HEADER = ["corner", "freq_ghz", "s21_db", "op1db_dbm", "psat_dbm",
                       "pae_p1db_pct", "status"]
 COMPRESSION_OK = "met"  # any other status is marked as a miss
+WAKE_LEAD = 10e-9      # s, shown before pd falls
+WAKE_FLOOR_DB = -30    # dB, foot of the envelope panel
 
 
 # ---- readers -------------------------------------------------------------------
@@ -83,6 +85,12 @@ def read_startup(folder):
         run = wrdata.read(Path(folder) / f"startup_{corner}.dat", names=STARTUP_NAMES, min_rows=2)
         traces[corner] = (run["time"], run["iref"])
     return traces
+
+
+def read_wake(folder):
+    """{corner: {time, COLUMNS}} of build/wake/wake_<corner>.dat."""
+    return {corner: wrdata.read(Path(folder) / f"wake_{corner}.dat", names=WAKE_NAMES, min_rows=2)
+            for corner in CORNERS}
 
 
 def number(text, path, line):
@@ -257,8 +265,39 @@ def plot_startup(traces, out):
     save(fig, out, "startup")
 
 
+def plot_wake(traces, out):
+    """pd, the 4 GHz envelope and the supply current around pd's fall, per period.
+
+    The envelope is in dB from its mean over the wake window's last 10 ns, the
+    settled value that the wake_ns figure is judged against.
+    """
+    fig, axes = figure(3, 6.0)
+    axes[1].axhspan(-wake.WAKE_BAND_DB, wake.WAKE_BAND_DB, color=BAND_SHADE, lw=0, zorder=0)
+    for corner, trace in traces.items():
+        time = trace["time"]
+        t_fall, t_quiet, _ = wake.edges(time, trace["vpd"])
+        start = t_fall - WAKE_LEAD
+        periods = math.floor((t_quiet - start) * wake.F0 + tran.PERIOD_SLACK)
+        centres = (start + (np.arange(periods) + 0.5) / wake.F0 - t_fall) * 1e9
+
+        shown = (time >= start) & (time <= t_quiet)
+        amplitude = tran.envelope(time, trace["vout"], wake.F0, start, periods)
+        settled = amplitude[-round(wake.SETTLED_SPAN * wake.F0):].mean()
+        current = tran.period_means(time, -trace["ivdd"], wake.F0, start, periods)
+        line(axes[0], corner, (time[shown] - t_fall) * 1e9, trace["vpd"][shown])
+        line(axes[1], corner, centres, band.db20(amplitude / settled))
+        line(axes[2], corner, centres, current * 1e3)
+    axes[0].set_ylabel("pd (V)")
+    axes[1].set_ylabel("4 GHz output (dB)")
+    axes[1].set_ylim(WAKE_FLOOR_DB, 3)
+    axes[2].set_ylabel("supply current (mA)")
+    axes[-1].set_xlim(-WAKE_LEAD * 1e9, wake.WAKE_WINDOW * 1e9)
+    axes[-1].set_xlabel("time from pd falling (ns)")
+    save(fig, out, "wake")
+
+
 # ---- command -------------------------------------------------------------------
-PLOTS = ("sparams", "group_delay", "mu", "startup", "compression")
+PLOTS = ("sparams", "group_delay", "mu", "startup", "wake", "compression")
 
 
 def main(argv=None):
@@ -267,6 +306,7 @@ def main(argv=None):
                         help=f"plots to draw, of {', '.join(PLOTS)} (default: all)")
     parser.add_argument("--touchstone", default="build/touchstone", help="folder of the .s2p files")
     parser.add_argument("--startup", default="build/startup", help="folder of the startup traces")
+    parser.add_argument("--wake", default="build/wake", help="folder of the wake traces")
     parser.add_argument("--compression", default="results/compression_sweep.csv",
                         help="the compression sweep")
     parser.add_argument("--out", default="doc/img", help="folder of the PNGs")
@@ -290,6 +330,8 @@ def main(argv=None):
                 plot_mu(networks, args.out)
             elif name == "startup":
                 plot_startup(read_startup(args.startup), args.out)
+            elif name == "wake":
+                plot_wake(read_wake(args.wake), args.out)
             else:
                 plot_compression(read_compression(args.compression), args.out)
     except MeasError as exc:

@@ -33,6 +33,14 @@ MODEL = (
     ("model", "op1db_dbm", "OP1dB (dBm)"), ("model", "psat_dbm", "Psat (dBm)"),
     ("model", "pae_p1db_pct", "PAE at OP1dB (%)"),
 )
+
+# the wake bench's figures, per corner: (figure, heading)
+POWER_DOWN = (
+    ("wake_ns", "wake (ns)"), ("sleep_ns", "sleep (ns)"),
+    ("pd_current_ma", "standby current (mA)"), ("active_current_ma", "active current (mA)"),
+    ("vg1_drift_mv", "vg1 drift (mV)"), ("vg3_drift_mv", "vg3 drift (mV)"),
+    ("vcas_settle_ns", "vcas settling (ns)"), ("vcas3_settle_ns", "vcas3 settling (ns)"),
+)
 LOGS = ("post.log", "command.log")   # a deck's post step, a command bench
 PARAMETERS = "model_parameters.txt"  # the model bench's fit, NAME = VALUE a line
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -128,6 +136,22 @@ def model_parameters(path):
     return {name.strip(): float(value) for name, value in pairs}
 
 
+def power_down_rows(spec):
+    """The power-down table's rows, a figure a row, from the wake bench at each corner.
+
+    MeasError names every corner at which a figure is missing.
+    """
+    printed = {c: bench_figures(spec, "wake", c) for c in CORNERS}
+    missing = []
+    for corner, found in printed.items():
+        absent = [name for name, _ in POWER_DOWN if name not in found]
+        if absent:
+            missing.append(f"{', '.join(absent)} at {corner}")
+    if missing:
+        raise MeasError(f"{Path(spec) / 'wake'}: no figure {'; '.join(missing)}")
+    return [[heading, *(number(printed[c][name]) for c in CORNERS)] for name, heading in POWER_DOWN]
+
+
 def rst_table(lines, header, body):
     """An RST simple table."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
@@ -169,6 +193,8 @@ def tables_rst(results):
     rst_table(lines, ["row", "limit", "worst", "unit", "where", "status"], sample_rows)
     lines += [".. operating point", ""]
     rst_table(lines, ["figure", "bench", *CORNERS], figure_rows(OPERATING))
+    lines += [".. power-down", ""]
+    rst_table(lines, ["figure", *CORNERS], power_down_rows(spec))
     lines += [".. model figures", ""]
     rst_table(lines, ["figure", "bench", *CORNERS], figure_rows(MODEL))
     lines += [".. model parameters", ""]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from rfmeas import MeasError, runs
+from rfmeas import MeasError, runs, wake
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = "tests/cases/crossings"
@@ -82,6 +82,47 @@ def test_crossings_without_values_writes_nothing(at_root, tmp_path, capsys):
                                      "--out", str(out)]) == 1
     assert "missing" in capsys.readouterr().out
     assert not out.exists()
+
+
+# ---- power-down table -----------------------------------------------------------------
+def wake_logs(spec, skip=()):
+    """The wake bench's post.log at the five corners, each figure 10 * corner number + k."""
+    for number, corner in enumerate(script("tables").CORNERS):
+        folder = spec / "wake" / corner
+        folder.mkdir(parents=True)
+        lines = [f"{name} = {10 * number + k}" for k, name in enumerate(wake.NAMES)
+                 if (corner, name) not in skip]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return spec
+
+
+def test_power_down_table_holds_every_wake_figure(tmp_path):
+    tables = script("tables")
+    rows = tables.power_down_rows(wake_logs(tmp_path))
+    assert sorted(name for name, _ in tables.POWER_DOWN) == sorted(wake.NAMES)
+    assert rows[0] == ["wake (ns)", "0", "10", "20", "30", "40"]
+    assert rows[2] == ["standby current (mA)", "1", "11", "21", "31", "41"]
+
+
+def test_power_down_table_without_a_figure_fails(tmp_path):
+    spec = wake_logs(tmp_path, skip={("ss_hot", "sleep_ns"), ("ff_cold", "vcas3_settle_ns")})
+    with pytest.raises(MeasError, match="no figure sleep_ns at ss_hot; vcas3_settle_ns at ff_cold"):
+        script("tables").power_down_rows(spec)
+
+
+def test_power_down_table_without_the_wake_bench_fails(tmp_path):
+    with pytest.raises(MeasError, match="no figure wake_ns, sleep_ns, .* at tt; .* at ff_hot$"):
+        script("tables").power_down_rows(tmp_path)
+
+
+def test_power_down_table_follows_its_marker(at_root, tmp_path):
+    values = wake_logs(tmp_path / "spec") / "values.csv"
+    values.write_text((ROOT / VALUES).read_text())
+    text = script("tables").tables_rst([(CONFIG, values)])[0]
+    markers = [line for line in text.splitlines() if line.startswith(".. ")]
+    assert markers[3:6] == [".. operating point", ".. power-down", ".. model figures"]
+    table = text.split(".. power-down")[1].split(".. model figures")[0]
+    assert "vcas3 settling (ns) 7 17 27 37 47" in " ".join(table.split())
 
 
 # ---- README table ---------------------------------------------------------------------

@@ -14,7 +14,7 @@ RUNS    := build/signoff/snare_band.sim
 COMPRESSION ?= results/compression_sweep.csv
 CROSSINGS_RUN := signoff run crossings/crossings.toml --only spec
 
-.PHONY: sim test pytest signoff lock layout model sweep touchstone startup datasheet readme crossings p1db png clean
+.PHONY: sim test pytest signoff lock layout model sweep touchstone startup wake datasheet readme crossings p1db png clean
 
 # The main bench at the typical corner: the whole circuit from zero supply, a 4 GHz burst.
 sim: layout
@@ -107,10 +107,18 @@ startup: layout
 	done
 	@mv build/startup.part build/startup
 
+wake: layout
+	@rm -rf build/wake build/wake.part && mkdir -p build/wake.part
+	@set -e; for corner in $(CORNERS); do \
+		$(call simulate,wake,build/wake.part); \
+		cp $(RUNS).wake/spec/wake/$$corner/wake.dat build/wake.part/wake_$$corner.dat; \
+	done
+	@mv build/wake.part build/wake
+
 # The datasheet's plots in doc/img and its tables in doc/tables.rst (committed), from
 # the runs above, the sweep and the last `make test`; the plots need matplotlib
-datasheet: touchstone startup
-	$(PYTHON) doc/plots.py --touchstone build/touchstone --startup build/startup \
+datasheet: touchstone startup wake
+	$(PYTHON) doc/plots.py --touchstone build/touchstone --startup build/startup --wake build/wake \
 		--compression $(COMPRESSION) --out doc/img
 	$(PYTHON) doc/tables.py --out doc/tables.rst --readme README.md
 

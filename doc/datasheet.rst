@@ -120,7 +120,7 @@ extraction.
 
 .. include:: tables.rst
    :start-after: .. operating point
-   :end-before: .. model figures
+   :end-before: .. power-down
 
 Note that the supply power limit of 90 mW applies at the typical corner. At ff_hot the
 idle current rises to about 64 mA: the constant-gm law sets the currents as 1/(mu R^2),

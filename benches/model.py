@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from rfmeas import MeasError, cli, fit, ngspice, oppoint, tran, wrdata  # noqa: E402
+from rfmeas import MeasError, cli, fit, ngspice, oppoint, tran, wake, wrdata  # noqa: E402
 from rfmeas.band import db20, value_at  # noqa: E402
 
 # ---- the bench's numbers --------------------------------------------------------
@@ -39,8 +39,19 @@ MODEL_WINDOW = (1e-9, 3e-9)    # s, the model's poles settle in well under 1 ns
 SWEEP = np.round(np.arange(3.1, 4.85, 0.1), 1) * 1e9  # Hz, the sweep's carriers
 OP1DB_MIN = 2.0                # dBm, the op1db row, marked in the sweep table
 
+# ---- power-down runs ----------------------------------------------------------------
+PD_RAMP = 1e-6                 # s, supply 0 -> vdd; the reference settles within 2 us
+PD_FALL = 3e-6                 # s, pd's fall in the block run
+PD_LOW = 200e-9                # s, pd low: the wake window and its settled span
+PD_EDGE = 100e-12              # s
+PD_TAIL = 60e-9                # s, after pd rises: the stages' sleep
+PD_TSTEP = 0.25e-9             # s, no RF in the block run
+MODEL_PD_FALL = 110e-9         # s, pd's fall in the model run, after the standby span
+MODEL_PD_PAVAIL = -20.0        # dBm, the wake bench's tone
+
 FIGURES = ("s21_err_db", "s21_sch_less_ext_db", "s21_model_db", "s21_ext_db",
-           "fp1_ghz", "fp2_ghz", "op1db_dbm", "psat_dbm", "pae_p1db_pct")
+           "fp1_ghz", "fp2_ghz", "op1db_dbm", "psat_dbm", "pae_p1db_pct",
+           "wake_model_ns", "wake_block_ns", "pd_current_model_ma")
 
 # ---- cells of the project's own -------------------------------------------------
 LEAVES = ("bias_ref", "bias_mirror", "driver", "interstage", "power_stage")
@@ -113,6 +124,15 @@ class Bench:
         oppoint.check(blocks["iref"] * 1e6, blocks["i1"] * 1e3, blocks["i3"] * 1e3)
         return fit.parameters(blocks, F0)
 
+    def power_down(self):
+        """The block run through pd's fall and rise; fit.power_down's figures."""
+        fields = {"@RAMP@": f"{PD_RAMP:g}", "@WAKE@": f"{PD_FALL:g}", "@WAKE_END@": f"{PD_FALL + PD_EDGE:g}",
+                  "@SLEEP@": f"{PD_FALL + PD_LOW:g}", "@SLEEP_END@": f"{PD_FALL + PD_LOW + PD_EDGE:g}",
+                  "@STEP@": f"{PD_TSTEP:g}", "@STOP@": f"{PD_FALL + PD_LOW + PD_TAIL:g}"}
+        self.run("block_wake", fields)
+        run = wrdata.read(self.folder / "block_wake.dat", names=("time", "v(pd)", "ivdd", "i1", "i3"), min_rows=2)
+        return fit.power_down(run["time"], run["v(pd)"], run["i1"] + run["i3"], -run["ivdd"], PD_RAMP)
+
     def chains(self):
         """S21 at F0 of the extracted chain and of the schematic chain, in dB."""
         self.run("chains", {"@SCHEMATIC@": schematic_levels()})
@@ -124,6 +144,21 @@ class Bench:
         return (float(db20(2 * value_at(ac["frequency"], ac["v(pe2)"], F0))),
                 float(db20(2 * value_at(ac["frequency"], ac["v(ps2)"], F0))))
 
+    def model_wake(self, params):
+        """The model with pd falling under the wake bench's tone: (wake in s, power-down supply in A)."""
+        card = " ".join(f"{key}={value:.8g}" for key, value in params.items())
+        emf = math.sqrt(8 * R0 * 1e-3 * 10 ** (MODEL_PD_PAVAIL / 10))
+        fall = MODEL_PD_FALL + PD_EDGE
+        fields = {"@OSDI@": str(OSDI), "@CARD@": card, "@EMF@": f"{emf:.8g}", "@F0@": f"{F0:g}",
+                  "@VDD@": f"{self.vdd:g}", "@FALL@": f"{MODEL_PD_FALL:g}", "@FALL_END@": f"{fall:g}",
+                  "@STEP@": f"{MODEL_TSTEP:g}", "@STOP@": f"{fall + wake.WAKE_WINDOW + 1e-9:g}"}
+        ngspice.run(self.folder, "model_wake", ngspice.fill(DECKS / "model_wake.sp", fields))
+        run = wrdata.read(self.folder / "model_wake.dat", names=("time", "v(out)", "v(pd)", "i(vdd)"), min_rows=2)
+        t = run["time"]
+        t_fall, _, _ = fit.pd_edges(t, run["v(pd)"], 0.0)
+        standby = -tran.window_mean(t, run["i(vdd)"], t_fall - wake.STANDBY_SPAN, t_fall)
+        return wake.wake_time(t, run["v(out)"], t_fall, t_fall + wake.WAKE_WINDOW), standby
+
     def model(self, params, f0, name="model"):
         """Drive the model at f0 over MODEL_PAVAIL; (S21 at f0 in dB, compression figures)."""
         card = " ".join(f"{key}={value:.8g}" for key, value in params.items())
@@ -133,7 +168,7 @@ class Bench:
             ac = " ac 1" if k == 0 else ""
             copies += [f"vs{k} src{k} 0 dc 0{ac} sin(0 {emf:.8g} {f0:.8g})",
                        f"rs{k} src{k} in{k} {R0:g}",
-                       f"n{k} in{k} out{k} vdd{k} 0 pa {card}",
+                       f"n{k} in{k} out{k} vdd{k} 0 0 pa {card}",
                        f"rl{k} out{k} 0 {R0:g}",
                        f"vdd{k} vdd{k} 0 {self.vdd:g}"]
             vectors += [f"v(src{k})", f"v(in{k})", f"v(out{k})", f"i(vdd{k})"]
@@ -166,7 +201,7 @@ def check_osdi():
 def write_parameters(folder, params):
     with open(folder / "model_parameters.txt", "w", encoding="utf-8") as out:
         for key, value in params.items():
-            out.write(f"{key:6s} = {value:.8g}\n")
+            out.write(f"{key:9s} = {value:.8g}\n")
 
 
 def write_sweep(path, corner, rows):
@@ -206,9 +241,12 @@ def measure(args):
         raise MeasError("SIGNOFF_VDD is not set")
     bench = Bench(folder, header, netlist, vdd)
     params = bench.blocks()
+    standby = bench.power_down()
+    params.update({key: standby[key] for key in ("iq_pd", "tau_wake", "tau_sleep")})
     write_parameters(folder, params)
     s21_ext, s21_sch = bench.chains()
     s21_model, (op1db, psat, pae) = bench.model(params, F0)
+    wake_model, pd_current_model = bench.model_wake(params)
     if args.sweep:
         corner = os.environ.get("SIGNOFF_CORNER", "corner")
         rows = [(f0, *bench.model(params, f0, f"sweep_{k}")) for k, f0 in enumerate(SWEEP)]
@@ -223,6 +261,9 @@ def measure(args):
         "op1db_dbm": op1db,
         "psat_dbm": psat,
         "pae_p1db_pct": pae,
+        "wake_model_ns": wake_model * 1e9,
+        "wake_block_ns": standby["wake_s"] * 1e9,
+        "pd_current_model_ma": pd_current_model * 1e3,
     }
 
 

@@ -6,10 +6,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module snare_band(rfin, rfout, vdd, vss);
-    inout rfin, rfout, vdd, vss;
-    electrical rfin, rfout, vdd, vss;
-    electrical port_l, port_c, pole1, pole2, out_l;
+module snare_band(rfin, rfout, vdd, vss, pd);
+    inout rfin, rfout, vdd, vss, pd;
+    electrical rfin, rfout, vdd, vss, pd;
+    electrical port_l, port_c, pole1, pole2, out_l, state;
 
     // ---- input port: series R, L, C to vss --------------------------------------
     (* type="instance" *) parameter real rin   = 50     from (0:inf);   // ohm
@@ -31,8 +31,14 @@ module snare_band(rfin, rfout, vdd, vss);
     // ---- supply current ---------------------------------------------------------
     (* type="instance" *) parameter real iq    = 0.035  from [0:inf);   // A, quiescent
     (* type="instance" *) parameter real k     = 0;                     // A of supply per A of |i_out|
+    (* type="instance" *) parameter real iq_pd = 0.9e-3 from [0:inf);   // A, in power-down
 
-    real x, i_out;
+    // ---- power-down: state s, 0 down, 1 up --------------------------------------
+    (* type="instance" *) parameter real tau_wake  = 10e-9 from (0:inf);  // s, pd low
+    (* type="instance" *) parameter real tau_sleep = 1e-9  from (0:inf);  // s, pd high
+    (* type="instance" *) parameter real vpd_soft  = 0.05  from (0:inf);  // V, pd threshold's width
+
+    real x, i_out, up, tau, s;
 
     analog begin
         // input port
@@ -46,9 +52,16 @@ module snare_band(rfin, rfout, vdd, vss);
         I(pole2, vss) <+ V(pole2, vss) - V(pole1, vss)
                          + ddt(V(pole2, vss)) / (`M_TWO_PI * fp2);
 
-        // AM-AM
+        // power-down: s follows up, 1 with pd under half the supply, through one
+        // pole whose time constant is tau_wake there and tau_sleep with pd high
+        up  = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / vpd_soft));
+        tau = up * tau_wake + (1 - up) * tau_sleep;
+        I(state, vss) <+ V(state, vss) - up + tau * ddt(V(state, vss));
+        s   = V(state, vss);
+
+        // AM-AM, scaled by the state: the bias current sets gain and saturation alike
         x     = gm * V(pole2, vss);
-        i_out = x / pow(1 + pow(abs(x) / isat, 2 * p), 1 / (2 * p));
+        i_out = s * x / pow(1 + pow(abs(x) / isat, 2 * p), 1 / (2 * p));
 
         // output current into rfout, output impedance
         I(vss, rfout)   <+ i_out;
@@ -57,6 +70,6 @@ module snare_band(rfin, rfout, vdd, vss);
         I(rfout, vss)   <+ cout * ddt(V(rfout, vss));
 
         // supply
-        I(vdd, vss) <+ iq + k * abs(i_out);
+        I(vdd, vss) <+ iq_pd + s * (iq - iq_pd) + k * abs(i_out);
     end
 endmodule

@@ -13,14 +13,22 @@ and i_out passes through Rapp's AM-AM, x / (1 + |x / isat|^(2p))^(1 / (2p)).
 Each pole is fitted to its stage's gain from the band's low edge through the first
 ROLL_OFF_DB of its roll-off above f0. A searched parameter that ends at a bound of
 its search is not identified, and the fit refuses it.
+
+In power-down a state s, 0 down and 1 up, scales i_out and the supply current:
+
+    tau ds/dt = u - s,  u = (1 - tanh((V_pd - V_dd / 2) / vpd_soft)) / 2
+    I_dd      = iq_pd + s (iq - iq_pd) + k |i_out|
+
+with tau = tau_wake for pd low and tau_sleep for pd high, fitted to the stages'
+I1 + I3 in a block run of the bias and the two stages.
 """
 
 import math
 
 import numpy as np
 
-from rfmeas import tran, wrdata
-from rfmeas.band import BAND_LO, F_TOL, value_at
+from rfmeas import tran, wake, wrdata
+from rfmeas.band import BAND_LO, F_TOL, db20, value_at
 from rfmeas.errors import MeasError
 
 R0 = 50.0                    # ohm, source and load
@@ -283,3 +291,90 @@ def compression(pavail_dbm, pout_dbm, pin_w, pdc_w):
     pdc = pdc_w[k - 1] + share * (pdc_w[k] - pdc_w[k - 1])
     pae = 100.0 * (watts(op1db) - pin) / pdc
     return float(op1db), float(pout.max()), float(pae)
+
+
+# ---- power-down -----------------------------------------------------------------------
+AWAKE_SHARE = 0.5     # of active I1 + I3, most in power-down for stages that wake
+
+
+def first_crossing(t, y, level, t0):
+    """First time at or after t0 where y crosses level, interpolated, or None."""
+    after = t >= t0
+    t, y = t[after], y[after]
+    above = y >= level
+    k = np.flatnonzero(above[:-1] != above[1:])
+    if k.size == 0:
+        return None
+    k = k[0]
+    return float(t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k]))
+
+
+def pd_edges(t, vpd, t_after):
+    """(t_fall, t_quiet, t_rise) of pd after t_after: its 50% fall and rise, its 10% rise."""
+    late = t >= t_after
+    t, vpd = t[late], vpd[late]
+    if t.size < 2:
+        raise MeasError(f"power-down run: the trace ends at or before {t_after:.6g} s")
+    high, low = float(vpd.max()), float(vpd.min())
+    if high - low < wake.PD_SWING:
+        raise MeasError(f"power-down run: pd has no edge (it spans {low:.3g}-{high:.3g} V)")
+    falls, rises = wake.crossings(t, vpd, low + 0.5 * (high - low))
+    if falls.size != 1 or rises.size > 1 or (rises.size and not rises[0] > falls[0]):
+        raise MeasError(f"power-down run: pd falls {falls.size} and rises {rises.size} times; "
+                        "one fall, then at most one rise")
+    if rises.size == 0:
+        return float(falls[0]), float(t[-1]), None
+    _, starts = wake.crossings(t, vpd, low + wake.PD_QUIET * (high - low))
+    starts = starts[(starts > falls[0]) & (starts <= rises[0])]
+    return float(falls[0]), float(starts[0]), float(rises[0])
+
+
+def power_down(t, vpd, stages, isupply, t_after):
+    """tau_wake, tau_sleep, iq_pd and the block's wake time from a block run.
+
+    stages is I1 + I3, isupply the supply current, both positive; pd falls once
+    and rises once after t_after. Power-down is the STANDBY_SPAN before pd falls,
+    active the SETTLED_SPAN before it rises. wake_s is pd's fall to I1 + I3
+    within WAKE_BAND_DB of active, read as a gain, as the wake bench reads the
+    output; sleep_s is pd's rise to I1 + I3 under SLEEP_SHARE of active.
+
+    Each time constant puts the model's pole on these points. The stages wake
+    after a dead time, while the cascode line charges to a threshold, then rise
+    steeply; a pole through the 1 - 1/e point of that step would make the model
+    wake late, by a factor of two at ss_cold.
+    """
+    t = np.asarray(t, dtype=float)
+    stages = np.asarray(stages, dtype=float)
+    t_fall, t_quiet, t_rise = pd_edges(t, np.asarray(vpd, dtype=float), t_after)
+    if t_rise is None:
+        raise MeasError("power-down run: pd never rises again")
+    down = tran.window_mean(t, stages, t_fall - wake.STANDBY_SPAN, t_fall)
+    iq_pd = tran.window_mean(t, isupply, t_fall - wake.STANDBY_SPAN, t_fall)
+    active = tran.window_mean(t, stages, t_quiet - wake.SETTLED_SPAN, t_quiet)
+    if not active > 0 or down > AWAKE_SHARE * active:
+        raise MeasError(f"power-down run: I1 + I3 reaches {active * 1e3:.4g} mA with pd low, against "
+                        f"{down * 1e3:.4g} mA in power-down: the stages never wake")
+    if down > wake.SLEEP_SHARE * active:
+        raise MeasError(f"power-down run: I1 + I3 is {down / active:.1%} of active in power-down: "
+                        "the stages never sleep")
+    middle = t_quiet - wake.SETTLED_SPAN / 2
+    first = tran.window_mean(t, stages, t_quiet - wake.SETTLED_SPAN, middle)
+    second = tran.window_mean(t, stages, middle, t_quiet)
+    if abs(float(db20(second / first))) > wake.SETTLED_DB:
+        raise MeasError("power-down run: I1 + I3 still moves at the end of the wake window")
+
+    window = (t >= t_fall) & (t <= t_quiet)
+    deviation = np.abs(db20(np.maximum(stages[window], 0.0) / active))
+    wake_s = wake.settle(t[window], deviation, wake.WAKE_BAND_DB, t_fall)
+    if wake_s is None:
+        raise MeasError(f"power-down run: I1 + I3 ends more than {wake.WAKE_BAND_DB:g} dB from its active value")
+    asleep = first_crossing(t, stages, wake.SLEEP_SHARE * active, t_rise)
+    if asleep is None or stages[-1] > wake.SLEEP_SHARE * active:
+        raise MeasError("power-down run: I1 + I3 does not fall to its power-down value after pd rises")
+    sleep_s = asleep - t_rise
+
+    # a pole's step: within WAKE_BAND_DB after tau ln(1 / (1 - g)), g the band's gain
+    # floor; under SLEEP_SHARE after tau ln(1 / SLEEP_SHARE)
+    floor = 10 ** (-wake.WAKE_BAND_DB / 20)
+    return {"tau_wake": wake_s / math.log(1 / (1 - floor)), "tau_sleep": sleep_s / math.log(1 / wake.SLEEP_SHARE),
+            "iq_pd": iq_pd, "wake_s": wake_s, "sleep_s": sleep_s, "active": active, "down": down}

@@ -298,8 +298,8 @@ I_ref reaches 90% of its final value within 2 us of the supply crossing 1.62 V
 11. Behavioural model
 =====================
 
-``model/snare_band.va`` (OpenVAF, continuous-time) has the ports rfin, rfout, vdd and
-vss and these equations, each parameter an instance parameter:
+``model/snare_band.va`` (OpenVAF, continuous-time) has the ports rfin, rfout, vdd, vss
+and pd and these equations, each parameter an instance parameter:
 
 - input port: rin, lin and cin in series to vss, fitted to the input impedance at 4 GHz;
 - gain: an output current gm v(rfin) / ((1 + s/2 pi fp1)(1 + s/2 pi fp2)), one pole
@@ -307,7 +307,10 @@ vss and these equations, each parameter an instance parameter:
 - compression: Rapp's AM-AM, i / (1 + abs(i/isat)^(2p))^(1/(2p)), on the output current;
 - output port: rout in series with lout to vss, with cout across, fitted to the output
   impedance at 4 GHz;
-- supply current: iq + k abs(i_out).
+- power-down: a state s between 0 (down) and 1 (active) follows a tanh of v(pd) against
+  half the supply through one pole, tau_wake with pd low and tau_sleep with pd high, and
+  scales the output current;
+- supply current: iq_pd + s (iq - iq_pd) + k abs(i_out).
 
 The model bench (``benches/model.py``) fits these at each corner from block runs of the
 leaf schematics with the estimated wire loads of ``model/wire_loads.spice``. The driver
@@ -320,6 +323,14 @@ parameter at a bound of its search fails. The cascade of the two stages gives th
 that Rapp's curve is fitted to. The whole extracted chain, which the fit never sees,
 gives the S21 that the model is held to. The schematic chain (the same leaves and wire
 loads) is run beside it, so that the extraction's share of the difference can be seen.
+A block run of the bias loaded by both stages, from zero supply through pd's fall and
+rise without RF, gives the standby current iq_pd and the two time constants. The stages
+wake after a dead time, while the cascode lines charge to threshold, and then rise
+steeply, so one pole through the 63% point would double the wake at ss_cold. tau_wake is
+therefore set so that the model's output reaches 1 dB of its settled value when the block
+run's stage currents do, and tau_sleep from the time their sum falls under 10%. The bench
+prints the model's wake (wake_model_ns) beside the block run's (wake_block_ns), which
+agree by this construction. The extracted chain's wake is the wake bench's (section 10).
 
 The table gives the fitted parameters at each corner (SI units).
 

@@ -129,8 +129,9 @@ then names that command.
 ## The model
 
 `model/snare_band.va` is the IP's behavioural model: an input port fitted to the input
-impedance at 4 GHz, two-pole gain, Rapp AM-AM on the output current, an output port, and
-supply current Iq + k |i_out|. Its parameters are instance parameters. The model bench
+impedance at 4 GHz, two-pole gain, Rapp AM-AM on the output current, an output port,
+a power-down state that follows `pd` with fitted wake and sleep time constants, and supply
+current from the standby current up to Iq, plus k |i_out|. Its parameters are instance parameters. The model bench
 (`benches/model.py`) fits them at each corner to block runs of the leaf schematics, with
 the estimated wire loads of `model/wire_loads.spice`, and compares the model's S21 at
 4 GHz with the whole extracted chain, which the fit never sees. The block runs sweep

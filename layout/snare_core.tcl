@@ -24,17 +24,18 @@ set core(strap_clear)   1.0    ;# RF chain to the vdd strap
 
 # Channel tracks from the top down, on met3. Risers from the RF chain come
 # down on met2 and those from the bias row go up on met4, so that the two
-# sides never meet and the tracks may take any order. fb, g1 and iref_mon
-# leave at the left edge.
-set core(tracks)        {fb g1 iref_mon vg1 vcas vcasr vg3 vcas3 vcas3r}
-set core(left_exits)    {fb g1 iref_mon}
+# sides never meet and the tracks may take any order. fb, g1, iref_mon and
+# pd leave at the left edge.
+set core(tracks)        {fb g1 iref_mon pd vg1 vcas vcasr vg3 vcas3 vcas3r}
+set core(left_exits)    {fb g1 iref_mon pd}
 set core(riser_above)   0.4    ;# met2
 set core(riser_below)   0.6    ;# met4, wide enough for via3 cuts at both ends
 array set track_width   {fb 2.5 g1 2.5}
 array set riser_width   {fb 2.0 g1 1.0}
 
 # Port order of ip/snare_core.spice
-set core(ports)         {vdd vss rfin fb g1 d2 d3 dout out iref_mon}
+set core(ports)         {vdd vss rfin fb g1 d2 d3 dout out iref_mon pd}
+set core(probes)        {vg1 vg3 vcas vcas3}
 
 # ---- drawing tools -----------------------------------------------------------
 # Parts draw in their own um; place sets the origin that rect adds.
@@ -386,6 +387,16 @@ if {[catch {
         box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
         label [expr {$net in {vdd_l2 vdd_ld3} ? "vdd" : $net}] c $layer
         port make
+    }
+
+    # Probe labels on the bias lines, no ports: a bench reads these nets by
+    # name in the extraction, also of a faulty layout
+    foreach net $core(probes) {
+        lassign $track($net) low high
+        lassign [dict get $bias $net] x
+        box values [on_grid $x]um [on_grid [expr {($low + $high) / 2.0}]]um \
+            [on_grid $x]um [on_grid [expr {($low + $high) / 2.0}]]um
+        label $net c m3
     }
 
     dict for {key scratch} $scratch_cells {

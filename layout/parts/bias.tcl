@@ -8,39 +8,52 @@
 set bias_size(n_unit)   {10 3 2}      ;# MNA, MNB1-8, MNM: W L = 30 um^2 each
 set bias_size(p_finger) {15 1.5}      ;# finger of every PMOS copy of vbp
 set bias_size(mpx)      {240 1.5 16}  ;# half unit, the vbpc diode
-set bias_size(mc1)      {120 0.5 12}  ;# wide-swing cascode of MP1
+set bias_size(mc1)      {160 0.5 16}  ;# wide-swing cascode of MP1
 set bias_size(mc3)      {280 0.5 28}  ;# wide-swing cascode of MP3
 set bias_size(ms1)      {0.42 20 1}   ;# start-up pull-up, under 1 uA
 set bias_size(ms2)      {1 1 1}       ;# start-up sense on vbn
 set bias_size(ms3)      {1 0.5 1}     ;# start-up kick into vbp
 set bias_size(mnmc)     {10 1 1}      ;# monitor cascode, gate at vdd
-set bias_size(mg)       {2 0.15 1}    ;# MG and MGL, a unit at M4's density
+set bias_size(mg)       {2 0.15 1}    ;# MG, MNL and MNG, a unit
 set bias_size(rs)       {2.85 28.1}   ;# R_S, 3.35 kohm
 set bias_size(ry)       {1.41 20}     ;# RY, 4.9 kohm
 set bias_size(rx)       {1.41 40}     ;# RX, 9.5 kohm
-set bias_size(rc)       {0.69 54}     ;# RC and RCL, 25 kohm each
-set bias_size(rv)       {1.41 13.5}   ;# RV and RVL, vdd to s4r and s4l
-set bias_size(rg)       {1.41 4.5}    ;# RG and RGL, s4r and s4l to vss
+set bias_size(rc)       {0.69 54}     ;# RC, 25 kohm
+set bias_size(rv)       {1.41 13.5}   ;# RV, and a unit of RVL
+set bias_size(rg)       {1.41 4.5}    ;# RG, vdd to s4r
+set bias_size(rgl)      {1.41 4.34}   ;# a unit of RGL
+set bias_size(rl)       {0.69 9.9}    ;# a unit of RL
+set bias_size(mni1)     {1 0.15 1}    ;# pd buffer, first inverter
+set bias_size(mpi1)     {2 0.15 1}
+set bias_size(mni2)     {4 0.15 1}    ;# pd buffer, second inverter
+set bias_size(mpi2)     {8 0.15 2}
+set bias_size(mpl)      {380 0.5 38}  ;# 5 units, vcas line copy
+set bias_size(mpgl)     {340 0.5 34}  ;# 4.5 units, vcas3 line copy
+set bias_size(switch)   {40 0.15 4}   ;# MSL, MSG and MNSG
+set bias_size(stack)    {8 0.15 4}    ;# M1L and M2L
+set bias_size(mgl)      {6 0.15 3}    ;# three units at M4's density
 
 # PMOS copies of vbp: total width of each, in p_finger fingers
-set bias_copies {MPA 480 MPB 480 MP1 360 MPV 120 MPVL 120 MP3 840 MPG 720 MPGL 720}
+set bias_copies {MPA 480 MPB 480 MP1 480 MPV 120 MP3 840 MPG 720}
 
-# Mirror array: four rows of 32 drain strips, two fingers to a strip, a dummy
+# Mirror array: four rows of 26 drain strips, two fingers to a strip, a dummy
 # finger at each end. The rows take this order, then reversed twice, then as
 # written, so every copy has its centroid at the array's centre. The row is its
-# own mirror image but for two pairs that trade places at each reversal: MPV
-# with MPVL, and the middle strips of MP1 and MP3. MPG and MPGL interleave.
-set bias_array_row  {G 3 H A B G 3 H V 1 A B G 3 H 1 3 H 3 G B A 1 W H 3 G B A H 3 G}
-set bias_array_keys {A {MPA vbn} B {MPB vbp} 1 {MP1 p1} V {MPV vcasr} W {MPVL vcas}
-                     3 {MP3 p3} G {MPG vcas3r} H {MPGL vcas3}}
+# own mirror image but for one pair that trades places at each reversal: MPV
+# and a strip of MP3.
+set bias_array_row  {G 3 A B G 3 1 V A B G 3 1 1 3 G B A 3 1 3 G B A 3 G}
+set bias_array_keys {A {MPA vbn} B {MPB vbp} 1 {MP1 p1} V {MPV vcasr} 3 {MP3 p3} G {MPG vcas3r}}
 
 # ---- wiring ------------------------------------------------------------------
 # Horizontal runs on met2, vertical lines on met3 (0.6 um), via2 where they
 # join. Channel H under the array holds one met2 track a net; channel V right
-# of the array holds the array's lines down to H.
-set bias_h_tracks {vdd vbn vbp p1 p3 vcasr vcas vcas3r vcas3 iref_mon px vbpc}
-set bias_v_lines  {vdd vbn vbp p1 p3 vcasr vcas vcas3r vcas3 iref_mon}
-set bias_outputs  {vcasr vcas vcas3r vcas3 iref_mon}
+# of the array holds the array's lines down to H. The line drivers' lines rise
+# only to the lowest tracks, under every line that comes down, and the _band
+# tracks join their nets' tracks at the band's left.
+set bias_h_tracks {vdd vbn vbp p1 p3 vcasr vcas vcas3r vcas3 iref_mon px vbpc pd
+                   vdd_band vbp_band vcas_band vcas3_band pdi pdb}
+set bias_v_lines  {vdd vbn vbp p1 p3 vcasr vcas vcas3r vcas3 iref_mon pd}
+set bias_outputs  {vcasr vcas vcas3r vcas3 iref_mon pd}
 
 # met3 line at x over ya..yb; pieces at one x join
 proc bias_line {x ya yb} {
@@ -58,14 +71,13 @@ proc bias_line {x ya yb} {
 
 # via2 from met2 over ya..yb onto the line at x. A bar under 0.4 um (the
 # start-up's) gets no cut from Magic, so the met2 grows to 0.4 um there.
+# Vias of one line closer than 0.45 um join into one, drawn with the lines.
 proc bias_via {x ya yb} {
+    global bias_vias
     set middle [expr {($ya + $yb) / 2.0}]
     set half [expr {max(0.2, abs($yb - $ya) / 2.0)}]
-    set ya [expr {$middle - $half}]
-    set yb [expr {$middle + $half}]
-    rect m2 [expr {$x - 0.3}] $ya [expr {$x + 0.3}] $yb
-    rect via2 [expr {$x - 0.3}] $ya [expr {$x + 0.3}] $yb
-    bias_line $x $ya $yb
+    dict lappend bias_vias [format %.3f $x] [list [expr {$middle - $half}] [expr {$middle + $half}]]
+    bias_line $x [expr {$middle - $half}] [expr {$middle + $half}]
 }
 
 # line at x from a met2 pin over ya..yb to the net's H track
@@ -108,6 +120,12 @@ proc bias_mos {kind size x y strips gates levels top bottom {extra {}}} {
         set pad 0.32
         set ring_net vdd
     }
+    # Short fingers take their gate contacts in turn below and above, the
+    # first below: both bars then carry the gate
+    set interleaved [expr {$fingers > 1 && $l < 0.26}]
+    if {$interleaved && $bottom eq ""} {
+        set bottom $top
+    }
     set topc [expr {$top ne ""}]
     set botc [expr {$bottom ne ""}]
 
@@ -115,7 +133,7 @@ proc bias_mos {kind size x y strips gates levels top bottom {extra {}}} {
     # in the corners (mcon.2, met1.1)
     device $generator [dict merge [list w $w l $l nf $fingers topc $topc botc $botc \
         viagl 80 viagr 80] $extra] $x $y
-    set pitch [expr {$l + 0.29}]
+    set pitch [bias_pitch $size]
     set above [expr {$topc ? $pad + 0.165 : 0.13}]
     set below [expr {$botc ? $pad + 0.165 : 0.13}]
     set yd [expr {$y - ($above - $below) / 2.0}]
@@ -188,13 +206,16 @@ proc bias_mos {kind size x y strips gates levels top bottom {extra {}}} {
                 set outer [expr {$k == 0 ? [lindex $xs 0] - 0.115 : [lindex $xs end] + 0.115}]
                 rect m1 $outer [expr {$yd + $w / 2.0 - 0.3}] $fx [expr {$yc + 0.115}]
             }
-            if {$gate ne $net} continue
+            if {$gate ne $net || ($interleaved && $k % 2 == ($side eq "top" ? 0 : 1))} continue
             set half [expr {max($l / 2.0, 0.18)}]
             rect m1 [expr {$fx - $half + 0.02}] [expr {$yc - $sign * 0.115}] \
                 [expr {$fx + $half - 0.02}] [expr {$yc + $sign * 0.205}]
             rect via1 [expr {$fx - $half + 0.05}] [expr {$yc - $sign * 0.085}] \
                 [expr {$fx + $half - 0.05}] [expr {$yc + $sign * 0.175}]
         }
+    }
+    if {!$botc} {
+        dict unset gate_spans bottom
     }
     return [dict create left $ring_left right $ring_right \
         bottom [expr {$y - $ring_y}] top [expr {$y + $ring_y}] \
@@ -220,10 +241,17 @@ proc bias_res {size x y {units 1} {extra {}}} {
         bottom [expr {$y - $ring_y}] top [expr {$y + $ring_y}] pads $pads]
 }
 
+# Finger pitch: the generator spaces short fingers 0.48 um apart, for their
+# inner contacts, but a single finger 0.44 um
+proc bias_pitch {size} {
+    lassign $size width length fingers
+    return [expr {$fingers > 1 ? max($length + 0.29, 0.48) : $length + 0.29}]
+}
+
 # half sizes of a device's ring, centreline to centreline
 proc bias_mos_x {size} {
     lassign $size width length fingers
-    return [expr {($fingers * ($length + 0.29) + 1.14) / 2.0}]
+    return [expr {($fingers * [bias_pitch $size] + 1.14) / 2.0}]
 }
 proc bias_mos_y {kind size topc botc} {
     lassign $size width length fingers
@@ -238,6 +266,65 @@ proc bias_res_y {size} {
     return [expr {[lindex $size 1] / 2.0 + 2.645}]
 }
 
+# MOS with its ring's lower-left corner at (left, bottom), gate contacts on
+# top, or on both sides for interleaved fingers
+proc bias_mos_at {kind size left bottom strips gates levels top} {
+    lassign $size width length fingers
+    set x [expr {$left + [bias_mos_x $size]}]
+    set y [expr {$bottom + [bias_mos_y $kind $size 1 [expr {$fingers > 1 && $length < 0.26}]]}]
+    if {$kind eq "p"} {
+        return [bias_mos $kind $size $x $y $strips $gates $levels $top ""]
+    }
+
+    # On the rail. A 1 um finger leaves the ring's side met1 0.12 um over the
+    # rail's: the sides join it
+    set drawn [bias_mos $kind $size $x $y $strips $gates $levels $top "" {viagb 80}]
+    if {$width / double($fingers) > 1.5} {
+        return $drawn
+    }
+    foreach side [list [dict get $drawn left] [dict get $drawn right]] {
+        rect m1 [expr {$side - 0.115}] $bottom [expr {$side + 0.115}] [expr {$bottom + 0.3}]
+    }
+    return $drawn
+}
+
+# via2 from a device's gate bars onto the line at x
+proc bias_gate {x drawn} {
+    dict for {side span} [dict get $drawn gates] {
+        bias_via $x {*}$span
+    }
+}
+
+# resistor units with their ring's lower-left corner at (left, bottom)
+proc bias_res_at {size units left bottom} {
+    set x [expr {$left + [bias_res_x $size $units]}]
+    set y [expr {$bottom + [bias_res_y $size]}]
+    return [bias_res $size $x $y $units {viagb 80}]
+}
+
+# a bar across the units' heads at one end (1 upper, 2 lower), on to the line at x
+proc bias_heads {resistor end x} {
+    set pads [dict get $resistor pads]
+    set y [lindex [lindex $pads 0] $end]
+    set first [lindex [lindex $pads 0] 0]
+    set last [lindex [lindex $pads end] 0]
+    bias_via1 [expr {$first - 0.3}] [expr {$y - 0.3}] [expr {$last + 0.3}] [expr {$y + 0.3}]
+    rect m2 [expr {min($first, $x - 0.3)}] [expr {$y - 0.3}] [expr {max($last, $x + 0.3)}] \
+        [expr {$y + 0.3}]
+    bias_via $x [expr {$y - 0.3}] [expr {$y + 0.3}]
+}
+
+# the caller's line(NAME) for each name from x at 1.2 um pitch; returns the
+# next ring's left edge, 0.9 um on
+proc lines_from {x names} {
+    upvar line line
+    foreach name $names {
+        set line($name) $x
+        set x [expr {$x + 1.2}]
+    }
+    return [expr {$x - 0.3}]
+}
+
 # strips alternating between two nets, the first one's at both ends
 proc bias_alternate {fingers even odd} {
     set strips {}
@@ -249,14 +336,15 @@ proc bias_alternate {fingers even odd} {
 
 # ---- block -------------------------------------------------------------------
 # Band along the lower edge: R_S, the beta multiplier's array with MNM, MNMC
-# and the start-up, the vcas3 generators' MG, MGL, RV and RG, and RY. Channel
-# H over the band, the mirror array over H, channel V right of the array, and
-# MC3, MC1, MPX, RC, RCL and RX right of V. Draws with the lower-left corner at
+# and the start-up, MG, RV and RG, RY, the pd buffer and the line drivers.
+# Channel H over the band, the mirror array over H, channel V right of the
+# array, and MC3, MC1, MPX, RC and RX right of V. Draws with the lower-left corner at
 # the origin; returns NET -> {x y layer} for the outgoing nets, width, height.
 proc snare_bias {} {
     global bias_size bias_copies bias_array_row bias_array_keys
-    global bias_h_tracks bias_v_lines bias_outputs bias_lines bias_tracks bias_track_y
+    global bias_h_tracks bias_v_lines bias_outputs bias_lines bias_tracks bias_track_y bias_vias
     set bias_lines [dict create]
+    set bias_vias [dict create]
     set bias_tracks [dict create]
     set ports [dict create]
     set clear 0.9    ;# a guard ring's centreline to a line
@@ -396,52 +484,43 @@ proc snare_bias {} {
         [list vdd [expr {$mnmc_cx - $mnmc_x + 0.3}] [expr {$line(vdd_mnmc) + 0.3}]] "" {viagb 80}]
     bias_via $line(mc) {*}[lindex [dict get $mnmc levels] 0]
 
-    # ---- band: MG, RV and RVL, RG and RGL, MGL -------------------------------
-    # The resistors' lower heads meet the diodes' sources: s4r on MG's lower
-    # bar, s4l on MGL's upper bar. RV's upper heads take vdd, RG's the ring.
+    # ---- band: MG, RV, RG ----------------------------------------------------
+    # The resistors' lower heads meet MG's source s4r on its lower bar. RV's
+    # upper head takes vdd, RG's the ring.
     set size $bias_size(mg)
     set mg_x [bias_mos_x $size]
     set mg_cy [expr {$rail + [bias_mos_y n $size 1 0]}]
     set line(vcas3r) [expr {$line(vdd_mnmc) + $pitch}]
     set mg_cx [expr {$line(vcas3r) + $clear + $mg_x}]
-    set rv_x [bias_res_x $bias_size(rv) 2]
-    set rg_x [bias_res_x $bias_size(rg) 2]
+    set rv_x [bias_res_x $bias_size(rv)]
+    set rg_x [bias_res_x $bias_size(rg)]
     set rv_cx [expr {$mg_cx + $mg_x + $rv_x}]
     set rg_cx [expr {$rv_cx + $rv_x + $rg_x}]
-    set mgl_cx [expr {$rg_cx + $rg_x + $mg_x}]
-    set line(vcas3) [expr {$mgl_cx + $mg_x + $clear}]
-    set rv [bias_res $bias_size(rv) $rv_cx [expr {$rail + [bias_res_y $bias_size(rv)]}] 2 {viagb 80}]
-    set rg [bias_res $bias_size(rg) $rg_cx [expr {$rail + [bias_res_y $bias_size(rg)]}] 2 \
+    set rv [bias_res $bias_size(rv) $rv_cx [expr {$rail + [bias_res_y $bias_size(rv)]}] 1 {viagb 80}]
+    set rg [bias_res $bias_size(rg) $rg_cx [expr {$rail + [bias_res_y $bias_size(rg)]}] 1 \
         {viagb 80 viagt 80}]
-    lassign [dict get $rv pads] rv_r rv_l
-    lassign [dict get $rg pads] rg_r rg_l
+    set rv_r [lindex [dict get $rv pads] 0]
+    set rg_r [lindex [dict get $rg pads] 0]
     set mg [bias_mos n $size $mg_cx $mg_cy {s4r vcas3r} {vcas3r} \
         [list [list [list vcas3r [expr {$line(vcas3r) - 0.3}] [expr {$mg_cx + 0.4}]]] \
             [list [list s4r [expr {$mg_cx - 0.4}] [expr {[lindex $rg_r 0] + 0.3}]]]] \
         [list vcas3r [expr {$line(vcas3r) - 0.3}] [expr {$mg_cx + 0.4}]] "" {viagb 80}]
-    set mgl [bias_mos n $size $mgl_cx $mg_cy {s4l vcas3} {vcas3} \
-        [list [list [list s4l [expr {[lindex $rv_l 0] - 0.3}] [expr {$mgl_cx - 0.05}]]] \
-            [list [list vcas3 [expr {$mgl_cx + 0.05}] [expr {$line(vcas3) + 0.3}]]]] \
-        [list vcas3 [expr {$mgl_cx - 0.4}] [expr {$line(vcas3) + 0.3}]] "" {viagb 80}]
-    foreach {pad span} [list $rv_r [lindex [dict get $mg levels] 1] \
-            $rg_r [lindex [dict get $mg levels] 1] \
-            $rv_l [lindex [dict get $mgl levels] 0] \
-            $rg_l [lindex [dict get $mgl levels] 0]] {
+    foreach pad [list $rv_r $rg_r] {
         lassign $pad hx head_top head_bottom
-        lassign $span ya yb
+        lassign [lindex [dict get $mg levels] 1] ya yb
         rect via1 [expr {$hx - 0.2}] [expr {max($ya, $head_bottom - 0.97)}] \
             [expr {$hx + 0.2}] [expr {min($yb, $head_bottom + 0.97)}]
     }
     set rv_top [lindex $rv_r 1]
     bias_via1 [expr {[lindex $rv_r 0] - 0.7}] [expr {$rv_top - 0.3}] \
-        [expr {[lindex $rv_l 0] + 0.7}] [expr {$rv_top + 0.3}]
-    rect m1 [expr {[lindex $rg_r 0] - 0.3}] [lindex $rg_r 1] [expr {[lindex $rg_l 0] + 0.3}] \
+        [expr {[lindex $rv_r 0] + 0.7}] [expr {$rv_top + 0.3}]
+    rect m1 [expr {[lindex $rg_r 0] - 0.3}] [lindex $rg_r 1] [expr {[lindex $rg_r 0] + 0.3}] \
         [dict get $rg top]
     rect m1 [expr {[lindex $rg_r 0] - 0.7}] [expr {[lindex $rg_r 1] - 0.3}] \
-        [expr {[lindex $rg_l 0] + 0.7}] [expr {[lindex $rg_r 1] + 0.3}]
+        [expr {[lindex $rg_r 0] + 0.7}] [expr {[lindex $rg_r 1] + 0.3}]
 
     # ---- band: RY, px up from its upper head, vbpc beside it -----------------
-    set ry_cx [expr {$line(vcas3) + $clear + [bias_res_x $bias_size(ry)]}]
+    set ry_cx [expr {[dict get $rg right] + [bias_res_x $bias_size(ry)]}]
     set ry [bias_res $bias_size(ry) $ry_cx [expr {$rail + [bias_res_y $bias_size(ry)]}] 1 {viagb 80}]
     lassign [lindex [dict get $ry pads] 0] hx ry_top ry_bottom
     set line(px) $hx
@@ -450,10 +529,161 @@ proc snare_bias {} {
     bias_via1 [expr {$hx - 0.3}] [expr {$ry_bottom - 0.3}] [expr {$hx + 0.3}] [expr {$ry_bottom + 0.3}]
     rect m2 $hx [expr {$ry_bottom - 0.3}] [expr {$line(vbpc) + 0.3}] [expr {$ry_bottom + 0.3}]
     set line(vdd_drop) [expr {$line(vbpc) + $pitch}]
-    set band_right [expr {$line(vdd_drop) + 0.3}]
+
+    # ---- band: pd buffer and the line drivers --------------------------------
+    # Lower row on the rail: nfets and resistors; upper row above it: pfets.
+    # Lines between the devices, local or up to H; a line of the lower row
+    # passes under the upper row's devices, never under its lines.
+    set width_n [expr {2 * [bias_mos_x $bias_size(mni1)]}]
+    set width_p [expr {2 * [bias_mos_x $bias_size(mpi2)]}]
+    set low [expr {$rail + 2 * [bias_res_y $bias_size(rv)]}]
+    set up [expr {$low + 1.4}]
+    set drops {}
+
+    # pd buffer: two columns, nfet under pfet
+    set col1 [expr {$line(vdd_drop) + $clear}]
+    set col2 [lines_from [expr {$col1 + $width_n + $clear}] {pd pdb}]
+    set left [lines_from [expr {$col2 + $width_p + $clear}] {pdi vbp_b vdd_b}]
+    foreach {name kind bottom} [list mni1 n $rail mpi1 p $up] {
+        set middle [expr {$col1 + $width_n / 2.0}]
+        set levels [list [list [list pdb $middle [expr {$line(pdb) + 0.3}]]]]
+        if {$kind eq "p"} {
+            set levels [linsert $levels 0 [list [list vdd [expr {$line(vdd_drop) - 0.3}] [expr {$col1 + 0.2}]]]]
+        }
+        set drawn [bias_mos_at $kind $bias_size($name) $col1 $bottom {ring pdb} {pd} $levels \
+            [list pd [expr {$col1 + 0.3}] [expr {$line(pd) + 0.3}]]]
+        bias_via $line(pdb) {*}[lindex [dict get $drawn levels] end]
+        bias_gate $line(pd) $drawn
+        if {$kind eq "p"} {
+            bias_via $line(vdd_drop) {*}[lindex [dict get $drawn levels] 0]
+        }
+    }
+    set mni2 [bias_mos_at n $bias_size(mni2) [expr {$col2 + ($width_p - $width_n) / 2.0}] $rail \
+        {ring pdi} {pdb} [list [list [list pdi [expr {$col2 + $width_p / 2.0}] [expr {$line(pdi) + 0.3}]]]] \
+        [list pdb [expr {$line(pdb) - 0.3}] [expr {$col2 + $width_p / 2.0 + 0.2}]]]
+    set mpi2 [bias_mos_at p $bias_size(mpi2) $col2 $up {ring pdi ring} {pdb pdb} \
+        [list [list [list vdd [expr {$col2 - 0.2}] [expr {$line(vdd_b) + 0.3}]]] \
+            [list [list pdi [expr {$col2 + $width_p / 2.0 - 0.2}] [expr {$line(pdi) + 0.3}]]]] \
+        [list pdb [expr {$line(pdb) - 0.3}] [expr {$col2 + $width_p - 0.6}]]]
+    foreach drawn [list $mni2 $mpi2] {
+        bias_via $line(pdi) {*}[lindex [dict get $drawn levels] end]
+        bias_gate $line(pdb) $drawn
+    }
+    bias_via $line(vdd_b) {*}[lindex [dict get $mpi2 levels] 0]
+    lappend drops pd $line(pd) pdb $line(pdb) pdi $line(pdi)
+
+    # Upper row: MPL and MSL, then MPGL and MSG, rings shared. The switch's
+    # interleaved gate contacts lift its fingers 0.18 um: the two drain bars
+    # overlap left of the shared side, clear of the switch's lower gate bar.
+    set lower_left $left
+    set lines_l [list vcas_s pdi_s vbp_g vdd_g]
+    set lines_g [list vcas3_g pdi_g]
+    foreach {copy switch out vbp_line vdd_line after} \
+            [list mpl msl vcas vbp_b vdd_b $lines_l mpgl msg vcas3 vbp_g vdd_g $lines_g] {
+        set copy_width [expr {2 * [bias_mos_x $bias_size($copy)]}]
+        set switch_left [expr {$left + $copy_width}]
+        set switch_right [expr {$switch_left + 2 * [bias_mos_x $bias_size(switch)]}]
+        set next [lines_from [expr {$switch_right + $clear}] $after]
+        set pin [expr {$copy eq "mpl" ? "pl" : "pg"}]
+        set out_line [lindex $after 0]
+        set pdi_line [lindex $after 1]
+        set fingers [lindex $bias_size($copy) 2]
+        set drawn [bias_mos_at p $bias_size($copy) $left $up [bias_alternate $fingers vdd $pin] \
+            [lrepeat $fingers vbp] \
+            [list [list [list vdd [expr {$line($vdd_line) - 0.3}] [expr {$switch_left + 0.2}]]] \
+                [list [list $pin [expr {$left + 0.3}] [expr {$switch_left - 0.2}]]]] \
+            [list vbp [expr {$line($vbp_line) - 0.3}] [expr {$switch_left - 0.6}]]]
+        bias_via $line($vdd_line) {*}[lindex [dict get $drawn levels] 0]
+        bias_gate $line($vbp_line) $drawn
+        set drawn [bias_mos_at p $bias_size(switch) $switch_left $up [bias_alternate 4 $pin $out] \
+            [lrepeat 4 pdi] \
+            [list [list [list $out [expr {$switch_left + 0.8}] [expr {$line($out_line) + 0.3}]]] \
+                [list [list $pin [expr {$switch_left - 0.6}] [expr {$switch_right - 0.3}]]]] \
+            [list pdi [expr {$switch_left + 0.3}] [expr {$line($pdi_line) + 0.3}]]]
+        bias_via $line($out_line) {*}[lindex [dict get $drawn levels] 0]
+        bias_gate $line($pdi_line) $drawn
+        lappend drops vbp_band $line($vbp_line) vdd_band $line($vdd_line) ${out}_band $line($out_line) \
+            pdi $line($pdi_line)
+        set left $next
+    }
+    set upper_right [expr {$line(pdi_g) + 0.3}]
+    set upper_top [expr {[dict get $drawn top] + 0.265}]
+
+    # lower row under MPL: RL, M1L and M2L, MNL
+    set left $lower_left
+    set rl [bias_res_at $bias_size(rl) 4 $left $rail]
+    set left [lines_from [expr {[dict get $rl right] + $clear}] {vgl}]
+    set stack_width [expr {2 * [bias_mos_x $bias_size(stack)]}]
+    set m2l_left [expr {$left + $stack_width}]
+    set m2l_right [expr {$m2l_left + $stack_width}]
+    set mnl_left [lines_from [expr {$m2l_right + $clear}] {vcas_m}]
+    set next [lines_from [expr {$mnl_left + $width_n + $clear}] {pdi_m vcas3_m}]
+    bias_heads $rl 1 $line(vcas_m)
+    bias_heads $rl 2 $line(vgl)
+    set m1l [bias_mos_at n $bias_size(stack) $left $rail {vss m1l vss m1l vss} [lrepeat 4 vgl] \
+        [list [list [list vss [expr {$left - 0.2}] [expr {$m2l_left + 0.2}]]] \
+            [list [list m1l [expr {$left + 0.3}] [expr {$m2l_right - 0.3}]]] {}] \
+        [list vgl [expr {$line(vgl) - 0.3}] [expr {$m2l_left - 0.6}]]]
+    set m2l [bias_mos_at n $bias_size(stack) $m2l_left $rail {m1l vgl m1l vgl m1l} [lrepeat 4 vcas] \
+        [list {} [list [list m1l [expr {$left + 0.3}] [expr {$m2l_right - 0.3}]]] \
+            [list [list vgl [expr {$line(vgl) - 0.3}] [expr {$m2l_right - 0.3}]]]] \
+        [list vcas [expr {$m2l_left + 0.3}] [expr {$line(vcas_m) + 0.3}]]]
+    bias_gate $line(vgl) $m1l
+    bias_via $line(vgl) {*}[lindex [dict get $m2l levels] 2]
+    bias_gate $line(vcas_m) $m2l
+    set mnl [bias_mos_at n $bias_size(mg) $mnl_left $rail {ring vcas} {pdi} \
+        [list [list [list vcas [expr {$line(vcas_m) - 0.3}] [expr {$mnl_left + $width_n - 0.3}]]]] \
+        [list pdi [expr {$mnl_left + 0.3}] [expr {$line(pdi_m) + 0.3}]]]
+    bias_via $line(vcas_m) {*}[lindex [dict get $mnl levels] 0]
+    bias_gate $line(pdi_m) $mnl
+    lappend drops vcas $line(vcas_m) pdi $line(pdi_m)
+    foreach {net x} [list vdd $line(vdd_b) vbp $line(vbp_b) vcas $line(vcas_m) vcas3 $line(vcas3_m)] {
+        lappend drops $net $x ${net}_band $x
+    }
+
+    # lower row under MPGL: RVL, MGL, MNG, RGL, MNSG. RGL's upper heads take
+    # s4l over MNG and MGL, its lower heads s4g under MNSG's bar.
+    set left [expr {max($next, $line(vdd_g) + $clear)}]
+    set rvl [bias_res_at $bias_size(rv) 3 $left $rail]
+    set left [lines_from [expr {[dict get $rvl right] + $clear}] {vdd_c s4l}]
+    set mgl_left $left
+    set mgl_right [expr {$left + 2 * [bias_mos_x $bias_size(mgl)]}]
+    set mng_left [lines_from [expr {$mgl_right + $clear}] {vcas3_c}]
+    set left [lines_from [expr {$mng_left + $width_n + $clear}] {pdi_c}]
+    set rgl [bias_res_at $bias_size(rgl) 3 $left $rail]
+    set mnsg_left [lines_from [expr {[dict get $rgl right] + $clear}] {s4g}]
+    set mnsg_right [expr {$mnsg_left + 2 * [bias_mos_x $bias_size(switch)]}]
+    lines_from [expr {$mnsg_right + $clear}] {pdb_c}
+    bias_heads $rvl 1 $line(vdd_c)
+    bias_heads $rvl 2 $line(s4l)
+    bias_heads $rgl 1 $line(s4l)
+    bias_heads $rgl 2 $line(s4g)
+    set mgl [bias_mos_at n $bias_size(mgl) $mgl_left $rail {s4l vcas3 s4l vcas3} [lrepeat 3 vcas3] \
+        [list [list [list s4l [expr {$line(s4l) - 0.3}] [expr {$mgl_right - 0.3}]]] \
+            [list [list vcas3 [expr {$mgl_left + 0.8}] [expr {$line(vcas3_c) + 0.3}]]]] \
+        [list vcas3 [expr {$mgl_left + 0.3}] [expr {$line(vcas3_c) + 0.3}]]]
+    bias_via $line(s4l) {*}[lindex [dict get $mgl levels] 0]
+    bias_via $line(vcas3_c) {*}[lindex [dict get $mgl levels] 1]
+    bias_gate $line(vcas3_c) $mgl
+    set mng [bias_mos_at n $bias_size(mg) $mng_left $rail {ring vcas3} {pdi} \
+        [list [list [list vcas3 [expr {$line(vcas3_c) - 0.3}] [expr {$mng_left + $width_n - 0.3}]]]] \
+        [list pdi [expr {$mng_left + 0.3}] [expr {$line(pdi_c) + 0.3}]]]
+    bias_via $line(vcas3_c) {*}[lindex [dict get $mng levels] 0]
+    bias_gate $line(pdi_c) $mng
+    set mnsg [bias_mos_at n $bias_size(switch) $mnsg_left $rail {vss s4g vss s4g vss} [lrepeat 4 pdb] \
+        [list [list [list vss [expr {$mnsg_left - 0.2}] [expr {$mnsg_right + 0.2}]]] \
+            [list [list s4g [expr {$line(s4g) - 0.3}] [expr {$mnsg_right - 0.3}]]]] \
+        [list pdb [expr {$mnsg_left + 0.3}] [expr {$line(pdb_c) + 0.3}]]]
+    bias_via $line(s4g) {*}[lindex [dict get $mnsg levels] 1]
+    bias_gate $line(pdb_c) $mnsg
+    lappend drops vdd_band $line(vdd_c) vcas3_band $line(vcas3_c) pdi $line(pdi_c) pdb $line(pdb_c)
+    if {$line(pdb_c) > $line(vcas3_g) - 1.2} {
+        error "snare_bias: the lower row's lines reach the upper row's"
+    }
+    set band_right [expr {max($upper_right, $line(pdb_c) + 0.3)}]
 
     # ---- channel H over the band ---------------------------------------------
-    set band_top [expr {max([dict get $rs top], $startup_top, [dict get $rv top], \
+    set band_top [expr {max([dict get $rs top], $startup_top, [dict get $rv top], $upper_top, \
         [dict get $ry top]) + 0.21}]
     set y [expr {$band_top + 0.6}]
     foreach net [lreverse $bias_h_tracks] {
@@ -472,12 +702,14 @@ proc snare_bias {} {
             vdd $line(vdd_mnmc) [dict get $mnmc gates top] \
             vcas3r $line(vcas3r) [lindex [dict get $mg levels] 0] \
             vcas3r $line(vcas3r) [dict get $mg gates top] \
-            vcas3 $line(vcas3) [lindex [dict get $mgl levels] 1] \
-            vcas3 $line(vcas3) [dict get $mgl gates top] \
             vdd [lindex $rv_r 0] [list [expr {$rv_top - 0.3}] [expr {$rv_top + 0.3}]] \
             px $line(px) [list [expr {$ry_top - 0.3}] [expr {$ry_top + 0.3}]] \
             vbpc $line(vbpc) [list [expr {$ry_bottom - 0.3}] [expr {$ry_bottom + 0.3}]]] {
         bias_drop $net $x {*}$pin
+    }
+
+    foreach {net x} $drops {
+        bias_drop $net $x {*}$bias_track_y($net)
     }
 
     # vdd drop to the lower edge, onto the core's vdd bar below
@@ -514,13 +746,13 @@ proc snare_bias {} {
         lappend strips vdd
         lappend gates =
         set levels {}
-        foreach net {vdd vbn vbp p1 vcasr vcas p3 vcas3r vcas3} {
+        foreach net {vdd vbn vbp p1 vcasr p3 vcas3r} {
             set from [expr {$net eq "vdd" ? $row_left - 0.2 : $row_left + 0.3}]
             lappend levels [list [list $net $from [expr {$line(v_$net) + 0.3}]]]
         }
         set drawn [bias_mos p $size $rows_cx $cy $strips $gates $levels \
             [list vbp [expr {$row_left + 0.3}] [expr {$line(v_vbp) + 0.3}]] ""]
-        foreach net {vdd vbn vbp p1 vcasr vcas p3 vcas3r vcas3} span [dict get $drawn levels] {
+        foreach net {vdd vbn vbp p1 vcasr p3 vcas3r} span [dict get $drawn levels] {
             bias_via $line(v_$net) {*}$span
         }
         bias_via $line(v_vbp) {*}[dict get $drawn gates top]
@@ -587,23 +819,18 @@ proc snare_bias {} {
     bias_drop px $line(s_px) {*}[dict get $drawn gates top]
     set side_right [expr {$cx + $half_x + 0.265}]
 
-    # ---- right of V: RC and RCL, then RX -------------------------------------
-    # RC and RCL: upper heads on vg1, lower heads down to H on vcasr and vcas
-    set rc_x [bias_res_x $bias_size(rc) 2]
+    # ---- right of V: RC, then RX ---------------------------------------------
+    # RC: upper head on vg1, lower head down to H on vcasr
+    set rc_x [bias_res_x $bias_size(rc)]
     set rc_cx [expr {max($line(vg1) + $clear, $side_right + $clear) + $rc_x}]
-    set rc [bias_res $bias_size(rc) $rc_cx [expr {$h_top + 0.6 + [bias_res_y $bias_size(rc)]}] 2 \
+    set rc [bias_res $bias_size(rc) $rc_cx [expr {$h_top + 0.6 + [bias_res_y $bias_size(rc)]}] 1 \
         {viagb 80}]
-    lassign [dict get $rc pads] rc_r rc_l
-    set rc_top [lindex $rc_r 1]
-    bias_via1 [expr {[lindex $rc_r 0] - 0.3}] [expr {$rc_top - 0.3}] \
-        [expr {[lindex $rc_l 0] + 0.3}] [expr {$rc_top + 0.3}]
-    rect m2 [expr {$line(vg1) - 0.3}] [expr {$rc_top - 0.3}] [lindex $rc_l 0] [expr {$rc_top + 0.3}]
-    bias_via $line(vg1) [expr {$rc_top - 0.3}] [expr {$rc_top + 0.3}]
-    foreach pad [list $rc_r $rc_l] net {vcasr vcas} {
-        lassign $pad hx top bottom
-        bias_via1 [expr {$hx - 0.3}] [expr {$bottom - 0.3}] [expr {$hx + 0.3}] [expr {$bottom + 0.3}]
-        bias_drop $net $hx [expr {$bottom - 0.3}] [expr {$bottom + 0.3}]
-    }
+    lassign [lindex [dict get $rc pads] 0] hx top bottom
+    bias_via1 [expr {$hx - 0.3}] [expr {$top - 0.3}] [expr {$hx + 0.3}] [expr {$top + 0.3}]
+    rect m2 [expr {$line(vg1) - 0.3}] [expr {$top - 0.3}] $hx [expr {$top + 0.3}]
+    bias_via $line(vg1) [expr {$top - 0.3}] [expr {$top + 0.3}]
+    bias_via1 [expr {$hx - 0.3}] [expr {$bottom - 0.3}] [expr {$hx + 0.3}] [expr {$bottom + 0.3}]
+    bias_drop vcasr $hx [expr {$bottom - 0.3}] [expr {$bottom + 0.3}]
 
     # RX: upper head on vbpc, beside it down to H; lower head straight down
     # through H and the band to the vss rail
@@ -621,6 +848,11 @@ proc snare_bias {} {
     bias_via1 [expr {$hx - 0.3}] [expr {$rail - 0.3}] [expr {$hx + 0.3}] [expr {$rail + 0.3}]
     bias_via $hx [expr {$rail - 0.3}] [expr {$rail + 0.3}]
     set block_right [expr {$line(rx_vbpc) + 0.3}]
+    foreach {net x} $drops {
+        if {abs($x - $hx) < $pitch} {
+            error "snare_bias: RX's line to the rail meets the line of $net"
+        }
+    }
 
     # ---- outputs at the upper edge -------------------------------------------
     foreach net $bias_outputs {
@@ -636,6 +868,23 @@ proc snare_bias {} {
     # ---- lines and tracks ----------------------------------------------------
     dict for {key span} $bias_lines {
         rect m3 [expr {$key - 0.3}] [lindex $span 0] [expr {$key + 0.3}] [lindex $span 1]
+    }
+    dict for {key spans} $bias_vias {
+        set joined {}
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span ya yb
+            if {[llength $joined] && $ya < [lindex $joined end 1] + 0.45} {
+                lset joined end 1 [expr {max($yb, [lindex $joined end 1])}]
+            } else {
+                lappend joined $span
+            }
+        }
+        foreach span $joined {
+            rect m2 [expr {$key - 0.3}] [lindex $span 0] [expr {$key + 0.3}] [lindex $span 1]
+            set inset [expr {[lindex $span 1] - [lindex $span 0] > 0.45 ? 0.03 : 0.0}]
+            rect via2 [expr {$key - 0.3}] [expr {[lindex $span 0] + $inset}] [expr {$key + 0.3}] \
+                [expr {[lindex $span 1] - $inset}]
+        }
     }
     foreach net $bias_h_tracks {
         lassign [dict get $bias_tracks $net] xa xb

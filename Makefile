@@ -14,7 +14,7 @@ RUNS    := build/signoff/snare_band.sim
 COMPRESSION ?= results/compression_sweep.csv
 CROSSINGS_RUN := signoff run crossings/crossings.toml --only spec
 
-.PHONY: sim test pytest signoff lock layout model sweep touchstone startup wake datasheet readme crossings p1db png clean
+.PHONY: sim test pytest signoff lock layout lef model sweep touchstone startup wake datasheet readme crossings p1db png clean
 
 # The main bench at the typical corner: the whole circuit from zero supply, a 4 GHz burst.
 sim: layout
@@ -26,7 +26,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest
 
-signoff: layout model
+signoff: layout model lef
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 lock:
@@ -44,6 +44,21 @@ build/gds/snare_core.gds: layout/snare_core.tcl $(wildcard layout/parts/*.tcl)
 		|| { tail -5 build/gds/snare_core.log; exit 1; }
 	@test -s $@ || { tail -5 build/gds/snare_core.log; echo "make layout: Magic wrote no $@"; exit 1; }
 	@grep '^snare_core:' build/gds/snare_core.log
+
+# The core's LEF abstract, read back from its GDS; -hide covers the inner metal
+# with obstructions. The GDS brings the pins back as bare labels: readspice
+# makes the schematic's ports of them again, in its order. Batch Magic as for
+# the layout.
+lef: build/lef/snare_core.lef
+
+build/lef/snare_core.lef: build/gds/snare_core.gds ip/snare_core.spice
+	@mkdir -p $(@D)
+	@rm -f $@
+	printf '%s\n' 'gds read $<' 'load snare_core' 'readspice ip/snare_core.spice' 'lef write $@ -hide' \
+		'quit -noprompt' >build/lef/snare_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) build/lef/snare_core.tcl </dev/null >build/lef/snare_core.log 2>&1 \
+		|| { tail -5 build/lef/snare_core.log; exit 1; }
+	@test -s $@ || { tail -5 build/lef/snare_core.log; echo "make lef: Magic wrote no $@"; exit 1; }
 
 # The Verilog-A model, compiled by OpenVAF for ngspice's OSDI loader
 model: $(OSDI)

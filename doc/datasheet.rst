@@ -400,7 +400,7 @@ the constant-gm law while the low resistors lower the gm R products.
 14. Area and layout
 ===================
 
-snare_core measures 435.3 x 350.4 um (0.153 mm^2). It has zero DRC errors in the kit's
+snare_core measures 435.3 x 357.3 um (0.156 mm^2). It has zero DRC errors in the kit's
 KLayout deck and Magic's rules and matches its schematic in LVS
 (``signoff run signoff/snare_core.toml``). The RF chain runs along the top edge with the
 inductor pads facing out and a vdd pin beside the L2 and LD3 pads, M4 is stacked on M3
@@ -409,8 +409,17 @@ The bias block and the bias-line bypass sit below the RF chain, and the 80 pF su
 bypass with its 3.4 ohm damping resistors lies along the bottom edge. The reference pair
 is a 3 x 3 common-centroid array with MNA at the centre, MPA and MPB are interdigitated,
 and the mirror's PMOS copies share one array whose rows are ordered so that every copy's
-centroid lies at its centre. The supply paths are sized for the kit's average-current
-limits at 61 mA.
+centroid lies at its centre. The power-down parts (the pd buffer, the two line drivers
+with their switches and the vcas3 driver's divider) fill the right half of the bias band,
+and pd enters on met3 at the left edge. The supply paths are sized for the kit's
+average-current limits at 61 mA.
+
+The abstract view ``build/lef/snare_core.lef`` is written from the GDS by ``make lef``
+(Magic's ``lef write -hide``) and checked by the same run: its size, each pin on its own
+net's metal, and all other metal under obstructions. Note that its vdd pin holds the
+supply row's shape alone; the vdd pins beside the L2 and LD3 pads are covered as
+obstructions and must be joined to vdd on the board side as the application conditions
+state.
 
 15. Limitations
 ===============

@@ -177,13 +177,17 @@ The planted faults are caught at all five corners: F1 (the start-up device's dra
 in the schematic and the layout) by ref_start and main, F2 (the R3 replica's unit M3u drawn
 as two fingers, in both) by i3_ratio and by op1db on the model, F3 (a mirror unit's drain
 strapped to the other output, in the layout alone) by LVS, and F4 (the vcas3 line's
-pull-down driven by the wrong polarity of the pd buffer, in both) by pd_current_ma.
+pull-down driven by the wrong polarity of the pd buffer, in both) by wake_ns: the output never
+wakes. Since the line's driver is cut in power-down, the mis-driven line floats there, and
+the standby current rises past its row at ff_hot alone.
 
 ## Layout
 
 `layout/snare_core.tcl` draws snare_core flat from the kit's device generators. The core is
-435.3 x 350.4 um (0.153 mm^2), with zero DRC errors and an LVS match
-(`signoff run signoff/snare_core.toml`).
+435.3 x 357.3 um (0.156 mm^2), with zero DRC errors and an LVS match
+(`signoff run signoff/snare_core.toml`). `make lef` writes its abstract view,
+`build/lef/snare_core.lef` (Magic's `lef write -hide`: pins on metal, the rest as
+obstructions), which the same run checks; it is built, not committed.
 
 ![snare_core layout](doc/img/layout.png)
 

@@ -114,21 +114,21 @@ touchstone: layout
 	done
 	@mv build/touchstone.part build/touchstone
 
+# Bench $(1)'s $(1).dat at each corner, as build/$(1)/$(1)_<corner>.dat
+define traces
+@rm -rf build/$(1) build/$(1).part && mkdir -p build/$(1).part
+@set -e; for corner in $(CORNERS); do \
+	$(call simulate,$(1),build/$(1).part); \
+	cp $(RUNS).$(1)/spec/$(1)/$$corner/$(1).dat build/$(1).part/$(1)_$$corner.dat; \
+done
+@mv build/$(1).part build/$(1)
+endef
+
 startup: layout
-	@rm -rf build/startup build/startup.part && mkdir -p build/startup.part
-	@set -e; for corner in $(CORNERS); do \
-		$(call simulate,startup,build/startup.part); \
-		cp $(RUNS).startup/spec/startup/$$corner/startup.dat build/startup.part/startup_$$corner.dat; \
-	done
-	@mv build/startup.part build/startup
+	$(call traces,startup)
 
 wake: layout
-	@rm -rf build/wake build/wake.part && mkdir -p build/wake.part
-	@set -e; for corner in $(CORNERS); do \
-		$(call simulate,wake,build/wake.part); \
-		cp $(RUNS).wake/spec/wake/$$corner/wake.dat build/wake.part/wake_$$corner.dat; \
-	done
-	@mv build/wake.part build/wake
+	$(call traces,wake)
 
 # The datasheet's plots in doc/img and its tables in doc/tables.rst (committed), from
 # the runs above, the sweep and the last `make test`; the plots need matplotlib

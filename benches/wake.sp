@@ -34,9 +34,9 @@ bsrc src 0 v = amp * sin(2*pi*f0*(time - ton)) *
 +   time < ton + trise ? 0.5*(1 - cos(pi*(time - ton)/trise)) : 1 )
 rs src p1 50
 rl p2 0 50
-* a time point every 5 ps once the tone starts, the steps before it stay coarse
-vgrid grid 0 pwl(0 0 5p 1m 10p 0 r=0 td={ton})
-rgrid grid 0 1k
+* Steps stay coarse until the tone starts; the tone then sets them, about 20 per
+* period. A 5 ps grid moved no figure by more than 0.1 ns or 0.1 mV and cost seven
+* times the run.
 
 * gear: trapezoidal rings the monitor's ammeter branch
 .options method=gear

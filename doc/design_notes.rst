@@ -491,6 +491,12 @@ time against the release-2 schematic of ``bias_mirror``.
 59. **The divider switch moved Vs4 by 15 mV.** MNSG (40 um) has about 11 ohm at tt in
     series with RGL's 447 ohm. Fix: RGL's units are 0.16 um shorter than RG's.
 
+60. **A 5 ps time grid made the wake bench too slow for the extracted core.** Forced steps
+    of 5 ps over the 180 ns after the tone starts took 33 s on the schematic and more than
+    20 minutes a corner on the extraction. Fix: the tone sets the steps (about 20 a period);
+    on the schematic at tt the figures moved by 0.06 ns (wake) and 0.1 mV (drift), and the
+    run took 4.8 s.
+
 The wake bench on the schematic, pd falling after 3 us of power-down, gives:
 
 =========  =======  =============  ========  ============  ============  ==============

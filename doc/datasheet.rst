@@ -430,7 +430,16 @@ The following items are open and listed in ``signoff/pending``.
   crossings, -7.97 dB at worst (ss_hot), because R_LD stays at 105 ohm for the
   compression row (section 7).
 
+- The wake and the standby current have been run at the five sign-off corners only, not
+  yet at the five corner crossings.
+
 The following limits are stated but not listed, since no row misses.
+
+- The standby current reaches 1.34 mA at ff_hot and 1.02 mA at ff_cold, inside the row's
+  1.5 mA but past the 1 mA design target, mostly the vcas3r divider's vdd / 4.74 kohm.
+- F4 is caught by wake_ns at every corner. Its standby current passes the row at ff_hot
+  alone, because the vcas3 line's driver is cut in power-down and the mis-driven line
+  floats there.
 
 - The gain change at 2 dBm out reaches -0.52 dB at ss_cold, inside the row's 1 dB but
   0.02 dB past the design target of 0.5 dB.

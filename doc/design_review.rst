@@ -7,8 +7,8 @@ snare-band: design review table
 
 This table holds each finding of the design reviews: R1-R8 from the review of the plan,
 N1-N8 from the review of the first cut, N9-N12 from the review of the plan for drawing
-and the model, N13-N16 from the review of release 1 as landed, and P1-P7 from the review
-of the release-2 plan. Each row gives the failing case, its severity, the fix or the reason for
+and the model, N13-N16 from the review of release 1 as landed, P1-P7 from the review
+of the release-2 plan, and Q1-Q6 from the review of release 2 as landed. Each row gives the failing case, its severity, the fix or the reason for
 none, the test or run that covers it, and its result now. Serious means a binding row
 misses now or would after extraction; minor means a figure or record is wrong or weak.
 
@@ -235,9 +235,9 @@ five corner crossings (results/crossings.csv). Results now are those of release 
      - serious
      - Power-down will pull only the cascode lines and keep vg1, vg3 and their gate networks
        biased; the lines are separate nodes already (see P5)
-     - the wake bench's wake_ns at five corners (the power-down pin, the next step of
-       release 2)
-     - not built yet: listed in signoff/pending
+     - the wake bench's wake_ns at five corners
+     - met, extracted: wake 12.5-39.4 ns (ss_cold the longest), standby 0.60-1.34 mA;
+       vg1 and vg3 kept biased in power-down
    * - P2
      - vcas3 from a stack of two Vgs leaves no headroom at the slow, hot, low-R crossing
      - serious
@@ -251,9 +251,12 @@ five corner crossings (results/crossings.csv). Results now are those of release 
    * - P3
      - F4 as first planned (the copies' cascode pull-up left out) is caught at no corner
      - serious
-     - F4 will be the vcas3 pull-down driven by the wrong polarity of the pd buffer
-     - F4 on pd_current_ma at five corners (the power-down pin)
-     - not built yet: listed in signoff/pending
+     - F4 is the vcas3 pull-down driven by the wrong polarity of the pd buffer, in the
+       schematic and the layout. The line's driver is cut in power-down, so the
+       mis-driven line floats there and the standby current rises past 1.5 mA at ff_hot
+       alone (1.82 mA; 0.60-0.88 mA elsewhere, schematic); wake_ns catches it
+     - F4 on wake_ns at five corners
+     - caught at five corners (signoff run, faults 5 of 5): wake_ns 120 ns, the window
    * - P4
      - With the cascode, R_LD at 371 ohm leaves the drain 3.4-4.6 mS against the 10.4 mS
        that S22 = -10 dB needs
@@ -268,8 +271,9 @@ five corner crossings (results/crossings.csv). Results now are those of release 
      - serious
      - Separate nodes: vcasr and vcas3r for the replicas, vcas and vcas3 for the RF lines,
        each from a branch of its own
-     - LVS of the drawn core; the wake bench's vg1 and vg3 drift (the power-down pin)
-     - separate nodes drawn and matched in LVS; the drift is not measured yet (pending)
+     - LVS of the drawn core; the wake bench's vg1 and vg3 drift
+     - met, extracted: drift of vg1 1.5-1.8 mV and of vg3 2.0-3.0 mV at five corners
+       (target 20 mV); separate nodes matched in LVS
    * - P6
      - A cascode bias that tracks Vov alone fails the stress at ff, high R, -40 C
      - serious
@@ -286,3 +290,51 @@ five corner crossings (results/crossings.csv). Results now are those of release 
        retuned with the match
      - comp's operating point (Vgs3, Vdsat3, Vs4) at five corners; ``make crossings``
      - met, extracted: Vgs3 0.93-1.03 V, S21 16.43 dB least; every crossing met
+   * - Q1
+     - The cascode lines' generators of release 2 recharge their 4 pF lines in 567 ns
+       (vcas) and 112 ns (vcas3) at tt, 617 and 161 ns at ss_cold, against a 100 ns wake
+     - serious
+     - Each line has a driver that repeats its replica branch at a larger current (5 I_ref
+       for vcas, 4.5 I_ref for vcas3), its copy cut in power-down; the copies are 0.5 um
+       long so that their cut does not kick vbp (design notes, entries 57 and 58)
+     - the wake bench's wake_ns, vcas_settle_ns and vcas3_settle_ns at five corners;
+       fault F4
+     - met, extracted: wake 12.5-39.4 ns at five corners (target 50 ns); vcas settles
+       within 10 mV in 24-50 ns and vcas3 in 20-57 ns, past the 30 ns aimed at for the
+       slow corners; not yet run at the five crossings (pending)
+   * - Q2
+     - S22 misses at tt (-9.87 dB) and ss_hot (-7.97 dB): the output's real part is
+       R_LD, which takes a third of the signal current, and PAE at OP1dB fell to 6.4%
+     - moderate (stretch row)
+     - The output's real part from shunt feedback (R_F3, C_F3 from dout to g3) with R_LD
+       raised or removed, the next release
+     - s22 at the ten PVT points (``make crossings``), pae at tt
+     - not built yet: listed in signoff/pending (s22_stretch)
+   * - Q3
+     - The model's two real poles make its gain fall over the band where the
+       transistors' rises: 1.8 dB apart at 3.1 GHz (tt)
+     - moderate
+     - The two poles as a complex pair fitted over the band, with a row on the largest S21
+       error over 3.1-4.8 GHz, the next release
+     - a row model_band at five corners; the compression sweep regenerated
+     - not built yet: listed in signoff/pending (model_band)
+   * - Q4
+     - L3 (0.10 nH) changes S21 by 0.1 dB while S21 rises 1.8 dB over the band at tt
+     - minor
+     - L3 tuned with CINT to flatten the gain, the next release
+     - a row ripple at the ten PVT points
+     - not built yet: listed in signoff/pending (ripple)
+   * - Q5
+     - .ci/run installs into whichever python3 is first on PATH, which pip refuses under
+       PEP 668
+     - minor
+     - A virtual environment under build/ made by the Makefile, the next release
+     - .ci/run on a fresh clone with the system interpreter first on PATH
+     - not built yet: listed in signoff/pending (venv)
+   * - Q6
+     - CI took 14 min 18 s; F1_main reruns main at every corner though F1_ref_start
+       catches F1 on the short start-up bench
+     - note
+     - No fault; CI stays within its 30 minutes. The wake bench and F4 add about 6 minutes
+     - the time of .ci/run on a fresh clone
+     - .ci/run on a fresh clone: 20 min 51 s on 8 cores

@@ -44,7 +44,9 @@ The IP (subcircuit ``snare_band`` in ``ip/snare_band.spice``) has the following 
 port          direction  function
 ============  =========  ========================================================
 vdd           supply     1.62-1.98 V, through the stated supply lead
-vss           ground     the one ground of the core, substrate included
+vss           ground     the one ground of the core, substrate included; joined to
+                         the RF ground of both ports, with no lead between them
+                         (section 3)
 rfin          input      RF input, 50 ohm, DC blocked inside (CIN)
 rfout         output     RF output into 50 ohm, DC blocked inside (COUT)
 iref_mon      output     sinks a 1:1 copy of the reference current; tie it to vdd
@@ -60,7 +62,9 @@ through the core's supply bypass.
 
 Every figure in this datasheet is taken with the parts below around the core. The supply
 reaches vdd through a lead of 1 nH with 0.05 ohm in series and 251 ohm across the
-inductance (Q = 10 at 4 GHz). iref_mon is tied to vdd, so the reference copy is part of
+inductance (Q = 10 at 4 GHz). vss and the return of both 50 ohm ports are joined at one
+node, with no inductance between them. A ground lead is not covered, and the input match
+and mu depend on it strongly. iref_mon is tied to vdd, so the reference copy is part of
 the supply power.
 
 The five inductors are modelled by ``ip/ind_q10.spice``: the DC resistance in series and
@@ -368,7 +372,10 @@ between 4.8% (ss_cold and ff_cold) and 8.4% (ff_hot) over the band.
 ====================
 
 ``make crossings`` runs every row at the five corners above and at the five crossings
-that the ranges allow, on the extracted core, and writes ``results/crossings.csv``.
+that the ranges allow, on the extracted core, and writes ``results/crossings.csv``. Its
+last run was made on release 2 before the power-down parts (the pd buffer and the vcas
+and vcas3 line drivers with their switches) were added, and the crossings have not been
+run since.
 
 =================  =======  =========  ===========  ======
 crossing           MOS      R and C    temperature  supply
@@ -382,7 +389,7 @@ ff_highrc_hot      fast     high       85 C         1.98 V
 
 In that run every binding row and every row of the project's own is met at all five
 crossings, and only the stretch row S22 misses (at both fast, high-R crossings). The table
-gives, at the crossings where release 1 missed rows, the release-2 figures beside release
+gives, at the crossings where release 1 missed rows, that run's figures beside release
 1's (both extracted, release 1's from its design notes; a blank was not recorded).
 
 ==============  ==========  ==========  ===========  ===========  =========  =========
@@ -393,9 +400,9 @@ ff_hot_lowv     16.35       12.79       -0.15        -2.54        1.43
 ff_highrc_cold  17.89                   -0.27                     1.74       2.03
 ==============  ==========  ==========  ===========  ===========  =========  =========
 
-At ss_lowrc_hot main is 14.31 dB (9.76 dB in release 1). The lowest S21 of the ten
-corners, 13.18 dB, lies at that crossing, where the hot, slow devices' gm falls short of
-the constant-gm law while the low resistors lower the gm R products.
+In that run main is 14.31 dB at ss_lowrc_hot (9.76 dB in release 1), and the lowest S21
+of the ten corners, 13.18 dB, lies at that crossing, where the hot, slow devices' gm
+falls short of the constant-gm law while the low resistors lower the gm R products.
 
 14. Area and layout
 ===================
@@ -430,8 +437,8 @@ The following items are open and listed in ``signoff/pending``.
   crossings, -7.97 dB at worst (ss_hot), because R_LD stays at 105 ohm for the
   compression row (section 7).
 
-- The wake and the standby current have been run at the five sign-off corners only, not
-  yet at the five corner crossings.
+- The crossings run of section 13 predates the power-down parts. No row, the wake and
+  the standby current included, has been run at the five corner crossings since.
 
 The following limits are stated but not listed, since no row misses.
 

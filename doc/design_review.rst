@@ -208,9 +208,9 @@ five corner crossings (results/crossings.csv). Results now are those of release 
      - Release 2: R_D beside L2 and LD3 to vdd, so drain DC flows through the inductors; a
        cascode M4 on M3 whose Vs4 rises with vdd; the crossings as ``make crossings``
      - ``make crossings`` (results/crossings.csv), every row at ten corners
-     - met, extracted: every binding and project row at all ten corners; at ss_lowrc_hot
-       S21 13.18 dB, comp -0.57 dB, main 14.31 dB, stress 1.53 V; ff_hot_lowv comp -0.15
-       dB; ff_highrc_cold stress 1.74 V. Only S22 (stretch) misses
+     - met, extracted, before the power-down parts: every binding and project row at ten
+       corners; ss_lowrc_hot S21 13.18 dB, comp -0.57 dB; only S22 (stretch) misses. Not
+       rerun since (pending: crossings)
    * - N15
      - The model's poles sat at the fit's bound (fp1 = 1 THz everywhere), so the two-pole
        gain was not identified

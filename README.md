@@ -42,7 +42,7 @@ The IP is the subcircuit `snare_band` in `ip/snare_band.spice`, with these ports
 | port | direction | function |
 |---|---|---|
 | vdd | supply | 1.62-1.98 V, through the stated supply lead (1 nH, 0.05 ohm, 251 ohm across) |
-| vss | ground | the one ground of the core, substrate included |
+| vss | ground | the one ground of the core, substrate included; joined to the RF ground of both ports, with no lead between them (datasheet, section 3) |
 | rfin | input | RF input, 50 ohm, DC blocked inside |
 | rfout | output | RF output into 50 ohm, DC blocked inside |
 | iref_mon | output | sinks a 1:1 copy of the reference current; tie it to vdd |
@@ -166,9 +166,11 @@ row's figure at tt and its worst corner.
 crossings that the ranges allow (slow MOS with low R and C, fast MOS with high R and C,
 fast and hot at low supply), from `crossings/crossings.toml`, which CI does not run. It
 writes `results/crossings.csv`, a line for each row and corner with its figure, limit,
-netlist and status, misses included. In its last run, on the extracted core, every binding
-row and every row of the project's own is met at all ten corners; the stretch row S22
-misses at five of them. A crossing that misses a row stays in `signoff/pending`.
+netlist and status, misses included. Its last run was made on release 2 before the
+power-down parts were added, and the crossings have not been run since. In that run, on
+the extracted core, every binding row and every row of the project's own is met at all
+ten corners, and the stretch row S22 misses at five of them. A crossing that misses a row
+stays in `signoff/pending`.
 
 `make p1db` drives the extracted core at 4 GHz to its output 1-dB compression point at
 each corner and writes `results/p1db.csv` with the OP1dB of the transistors and the peak
